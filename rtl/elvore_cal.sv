@@ -23,60 +23,57 @@ module elvore_cal (
     else        rst_sync <= {rst_sync[0], 1'b1};
   end
 
-  // Search state
-  typedef enum logic [2:0] {
+  // Search sequence
+  typedef enum logic [1:0] {
     Idle,
     Sign,
     Magnitude,
     Done
   } state_t;
 
-  state_t      state;
-  logic [1:0]  bit_index;
-  logic [7:0]  sign;
-  logic [3:0]  magnitude [8];
+  state_t     state;
+  logic [3:0] trial;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= Idle;
-      bit_index <= 2'd3;
-      sign      <= '0;
-      for (int b = 0; b < 8; b++) magnitude[b] <= '0;
+      state <= Idle;
+      trial <= 4'b1000;
     end else begin
       case (state)
-        Idle: if (rst_sync[1]) state <= Sign;
-
-        // The cycle just fired ran at code zero: its decision is the sign
-        Sign: begin
-          sign <= q;
-          for (int b = 0; b < 8; b++) magnitude[b] <= 4'b1000;
-          bit_index <= 2'd3;
-          state     <= Magnitude;
-        end
-
-        // Keep a bit while the amplifier still decides as it did at code zero
+        Idle:      if (rst_sync[1]) state <= Sign;
+        Sign:      state <= Magnitude;
         Magnitude: begin
-          for (int b = 0; b < 8; b++) begin
-            if (q[b] != sign[b]) magnitude[b][bit_index] <= 1'b0;
-            if (bit_index != 2'd0) magnitude[b][bit_index - 2'd1] <= 1'b1;
-          end
-          if (bit_index == 2'd0) state <= Done;
-          else bit_index <= bit_index - 2'd1;
+          trial <= trial >> 1;
+          if (trial[0]) state <= Done;
         end
-
-        Done: ;
-
-        default: state <= Idle;
+        Done:      ;
       endcase
     end
   end
 
-  // Outputs
   assign cal   = (state == Sign) || (state == Magnitude);
   assign ready = (state == Done);
 
-  always_comb begin
-    for (int b = 0; b < 8; b++) trim[5*b +: 5] = {sign[b], magnitude[b]};
+  // One code per amplifier
+  for (genvar b = 0; b < 8; b++) begin : amplifier
+    logic       sign;
+    logic [3:0] magnitude;
+
+    // The Sign cycle fired at code zero. Afterwards a bit is kept while the amplifier
+    // still decides as it did at zero, and the next lower bit is tried.
+    always_ff @(negedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        sign      <= 1'b0;
+        magnitude <= 4'b0000;
+      end else if (state == Sign) begin
+        sign      <= q[b];
+        magnitude <= 4'b1000;
+      end else if (state == Magnitude) begin
+        magnitude <= ((q[b] != sign) ? (magnitude & ~trial) : magnitude) | (trial >> 1);
+      end
+    end
+
+    assign trim[5*b +: 5] = {sign, magnitude};
   end
 
 endmodule
