@@ -25,7 +25,10 @@ PULL_DOWN = [(width, 0.15) for width in (0.42, 0.5, 0.55, 0.64, 0.74, 0.84, 0.9,
 PULL_UP = [(0.42, length) for length in (0.25, 0.3, 0.35, 0.4, 0.5)]
 
 SIGMAS = 3
-READ_MARGIN = 0.1  # bump below the trip point, V: the read SNM limit
+# The 3-sigma bump must stay this far below the trip point, V. The largest square
+# takes a little over half of that gap, so we ask for twice the read SNM limit. A
+# 0.1 V gap chose a 0.5 um pull-down whose worst of 100 sf samples read 91 mV.
+READ_MARGIN = 0.2
 WRITE_TRIP_MIN = 0.3  # V(BL) at the flip, V: the write-trip limit
 BODY_PHI = 0.8  # surface potential term 2 phi_F, V
 
@@ -75,7 +78,10 @@ def read_columns(path, count):
     """The y columns of a wrdata file of count vectors, and the shared x."""
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
-    table = np.loadtxt(path, ndmin=2)
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable ({error})") from None
     if table.shape[1] != 2 * count or not np.all(np.isfinite(table)):
         raise SimulationError(f"{path}: expected {2 * count} numeric columns")
     return table[:, 0], table[:, 1::2]
@@ -210,7 +216,9 @@ def speed(ratio):
 
 def skew(section, folder, pool=None):
     """(NMOS, PMOS) speed of a corner section against tt, read from Idsat."""
-    pool = pool or ThreadPoolExecutor(2)
+    if pool is None:
+        with ThreadPoolExecutor(2) as own_pool:
+            return skew(section, folder, own_pool)
     corner = pool.submit(idsat, section, folder / f"idsat_{section}")
     typical = pool.submit(idsat, "tt", folder / "idsat_tt")
     (n_corner, p_corner), (n_typical, p_typical) = corner.result(), typical.result()
@@ -324,7 +332,7 @@ def main():
     except SimulationError as error:
         sys.exit(str(error))
 
-    print(f"corner = {corner}  ({section}, {supply} V, {temp} C; NMOS {n_speed}, PMOS {p_speed})")
+    print(f"{corner}: section {section}, {supply} V, {temp} C, NMOS {n_speed} and PMOS {p_speed} against tt")
     print(f"idsat_n_ua = {currents[0] * 1e6:.1f}")
     print(f"idsat_p_ua = {currents[1] * 1e6:.1f}")
     print(f"idsat_n_tt_ua = {currents[2] * 1e6:.1f}")
@@ -342,6 +350,7 @@ def main():
     print(f"read_bump_3sigma_mv = {result['bump'] * 1e3:.1f}")
     print(f"trip_point_3sigma_mv = {result['trip'] * 1e3:.1f}")
     print(f"write_trip_3sigma_mv = {result['write'] * 1e3:.1f}")
+    print(f"trip_point_predicted_mv = {result['trip_nominal'] * 1e3:.1f}")
     print(f"write_trip_predicted_mv = {result['write_nominal'] * 1e3:.1f}")
     print(f"read_bump_predicted_mv = {result['bump_nominal'] * 1e3:.1f}")
     print(f"read_bump_ngspice_mv = {bump * 1e3:.1f}")
