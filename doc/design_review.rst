@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through
+it, and a second review added cases S1 to S4. Each row gives the failing case, its
+severity, what was done about it, and the test or run that covers it. A row whose cover
+is a later part says so, and that part is on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The kit's sf section has fast NMOS and slow PMOS, so read checks at fs and write checks at sf land on the benign skews.
+     - High
+     - sf (70 C) is the read-stability corner and fs (0 C) the write corner. The sizing script reads each corner's skew from an Idsat sweep instead of trusting the name.
+     - tests/test_sizing.py (skew of tt, sf and fs); snm at sf and wtrip at fs in every CI run; the crossings snm at sf 0 C and wtrip at fs 70 C, run once outside CI
+   * - R2
+     - Nominal ratioed sizing ignores mismatch, and the worst of 100 samples loses 65 to 100 mV of read margin.
+     - High
+     - tools/size_bitcell.py solves both conditions with the access and pull-down devices shifted by 3 sigma of the kit's threshold mismatch.
+     - snm and wtrip, 100 samples at five corners in CI; tests/test_sizing.py checks 55 mV sigma at 0.42/0.15 um
+   * - R3
+     - A two's-complement SAR starts at the end of the range and leaves about a quarter of the amplifiers with more than 8 mV.
+     - High
+     - Sign-magnitude trim: the sign is decided at code zero, then the magnitude bits from the MSB.
+     - macro bench (calibration before every read); ctrl_tb cases at +-1, +-5 and +-15 LSB (listed on signoff/pending until it lands)
+   * - R4
+     - One-sided SAR residual, leg mismatch and calibration-to-read error add up to 8.5 mV.
+     - High
+     - One leg switches at zero (sign-magnitude), a half-LSB leg centres the residual once the codes are held, and the LSB is kept between 3.2 and 4.5 mV.
+     - offset bench, 20 samples at five corners
+   * - R5
+     - A controller clocked on the rising edge moves TRIM while the amplifier fires.
+     - High
+     - The controller reads Q and moves CAL and TRIM on the falling edge, and every d_cosim bridge delay is set.
+     - offset bench prints each SAR code beside the best static code; ctrl_tb checks that TRIM never moves while CLK is high
+   * - R6
+     - A constant-current bitline model misses by 30 to 50%.
+     - Medium
+     - Not built yet. The model will integrate C dV/dt = I(V_WL, V_BL) from block sweeps.
+     - model bench (listed on signoff/pending)
+   * - R7
+     - An open chain off CLK cannot hold a small swing at the skewed corners.
+     - Medium
+     - The SAE chain starts at the same internal signal as WLEN, beside the wordline drivers. The cell's read current is higher than planned, so the bitline reaches full swing before SAE and the differential is not small at any corner.
+     - read bench prints bl_diff_mv; the crossings at fs 0 C and sf 70 C come in the next step
+   * - R8
+     - Offset rows tied to the senseamp cell lose their value once colslice is drawn.
+     - Low
+     - The offset rows name no cell, and the offset bench holds eight colslices.
+     - the first run on the drawn slice (later step)
+   * - R9
+     - The write-trip sweep can settle on the metastable point and report a crossing at VDD.
+     - High
+     - Forced start state with Q high, then a bitline ramp. The post fails unless the start state holds and exactly one crossing lies inside the sweep.
+     - tests/test_wtrip.py: crossing at the first point, no crossing, a truncated sweep, a lost start state and two crossings all fail
+   * - R10
+     - A linear offset sweep takes 3 to 13 minutes a run.
+     - Medium
+     - The offset search is a bisection with a fixed count, and drv bisects VDD. Each bench sets its minutes.
+     - CI wall time in the README
+   * - R11
+     - The trim step's size and sign move with the leg's regime and the corner.
+     - High
+     - The leg regime is chosen so the step keeps its sign and stays within 1.5x over the corners.
+     - offset bench prints each corner's LSB from the held code +-1
+   * - R12
+     - The first SAR decision reads a Q that no CAL cycle fired.
+     - High
+     - The Sign state follows the first CAL cycle, so the first sample of Q comes from a cycle that fired with CAL latched.
+     - macro and offset benches; ctrl_tb (listed)
+   * - R13
+     - The trim drifts with temperature after calibration at power-up.
+     - Medium
+     - Not built yet. A crossing run will calibrate at 0 C and measure at 70 C.
+     - crossings run (listed on signoff/pending)
+   * - R14
+     - An asynchronous reset release can split the controller's registers.
+     - Medium
+     - Reset is asserted at once and released through two flops on the controller's clock edge.
+     - ctrl_reset and ctrl_tb (listed)
+   * - R15
+     - pfets at L = 0.15 um in the periphery leak about 1 uA at ff 70 C.
+     - High
+     - Every pfet that is off in standby has L of 0.25 um or more. The ones at 0.15 um (precharge, equalize, amplifier precharge) are on in standby.
+     - standby bench at ff; the bitcell pull-up fault (listed)
+   * - R16
+     - Benches can miss what the rows name: a source on the amplifier inputs, a stale output latch, column stripes instead of a checkerboard, DL left low after a write.
+     - High
+     - The offset differential is applied to floating precharged inputs. Every timed read toggles Q. The checkerboard is physical. One mux side is always on, and the wordline falls before precharge returns.
+     - macro, read and offset benches
+   * - S1
+     - Codes set at one supply and temperature leave more than 8 mV once the supply moves, and a bench that calibrates and measures at one point cannot see it.
+     - High
+     - The offset bench keeps the codes and also measures at the other supply end. Temperature cannot move within one run, so the temperature case stays with R13.
+     - offset bench; crossings run for temperature (listed)
+   * - S2
+     - Input latches that reopen at clock fall while the wordline is still high let a write reach the next address.
+     - High
+     - LCLK falls only after WLEN and WE are low, through a delayed idle signal in the timing block.
+     - macro bench: inputs change 1 ns after the clock rise, and in the distinct-word pass each write is followed by a read of the other word of its row
+   * - S3
+     - The checkerboard is blind to A[4:2] and to swapped data wires, since every word is all zeros or all ones.
+     - High
+     - The macro bench adds a pass of distinct words (w in the low five bits, the complement of w[2:0] in the top three). An aliased address shows when an even word's partner, read before its own write, no longer holds the complement.
+     - macro bench, counted in bit_errors
+   * - S4
+     - Calibration with CEN held high never fires the amplifiers, and with WEN low it writes.
+     - High
+     - A latched CAL makes the cycle active whatever CEN is, keeps WE and every wordline low, and fires SAE from the chain that starts before the CAL gating of WLEN.
+     - macro, read and standby benches calibrate with CEN high and WEN low
