@@ -17,35 +17,36 @@ vddb vddb 0 pwl(0 0 100n {vdd})
 xm clk cen wen rst_n a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 ready vdd vddc 0 elvore
 
 .save v(clk) v(ready) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vdd)
-.save v(xm.xcore.sae) v(xm.xcore.bl14) v(xm.xcore.blb14) v(xm.xcore.bl15) v(xm.xcore.blb15)
+.save v(xm.xcore.sae) v(xm.xcore.bl15) v(xm.xcore.blb15)
 
-* Word 31 (all ones) is read at 1600 ns after word 30 (all zeros), and word 30 again at 1700 ns,
-* so every Q toggles in both timed reads. Bit 7 lies in columns 14 and 15, the far ones.
+* Word 31 is read all ones at 1700 ns and all zeros at 2100 ns, each after a read of word 29
+* holding its complement, so every Q toggles in both timed reads. Bit 7 of word 31 is the
+* far cell: last row, column 15.
 .meas tran ready_ns when v(ready)='vdd/2' rise=1
-.meas tran clk1 when v(clk)='vdd/2' rise=1 from=1598n
-.meas tran q0_read1 when v(q0)='vdd/2' rise=1 from=1598n to=1648n
-.meas tran q1_read1 when v(q1)='vdd/2' rise=1 from=1598n to=1648n
-.meas tran q2_read1 when v(q2)='vdd/2' rise=1 from=1598n to=1648n
-.meas tran q3_read1 when v(q3)='vdd/2' rise=1 from=1598n to=1648n
-.meas tran q4_read1 when v(q4)='vdd/2' rise=1 from=1598n to=1648n
-.meas tran q5_read1 when v(q5)='vdd/2' rise=1 from=1598n to=1648n
-.meas tran q6_read1 when v(q6)='vdd/2' rise=1 from=1598n to=1648n
-.meas tran q7_read1 when v(q7)='vdd/2' rise=1 from=1598n to=1648n
-.meas tran charge1 integ i(vdd) from=1600n to=1700n
-.meas tran bl_read1 find v(xm.xcore.bl15) when v(xm.xcore.sae)='vdd/2' rise=1 from=1598n
-.meas tran blb_read1 find v(xm.xcore.blb15) when v(xm.xcore.sae)='vdd/2' rise=1 from=1598n
-.meas tran clk2 when v(clk)='vdd/2' rise=1 from=1698n
-.meas tran q0_read2 when v(q0)='vdd/2' fall=1 from=1698n to=1748n
-.meas tran q1_read2 when v(q1)='vdd/2' fall=1 from=1698n to=1748n
-.meas tran q2_read2 when v(q2)='vdd/2' fall=1 from=1698n to=1748n
-.meas tran q3_read2 when v(q3)='vdd/2' fall=1 from=1698n to=1748n
-.meas tran q4_read2 when v(q4)='vdd/2' fall=1 from=1698n to=1748n
-.meas tran q5_read2 when v(q5)='vdd/2' fall=1 from=1698n to=1748n
-.meas tran q6_read2 when v(q6)='vdd/2' fall=1 from=1698n to=1748n
-.meas tran q7_read2 when v(q7)='vdd/2' fall=1 from=1698n to=1748n
-.meas tran charge2 integ i(vdd) from=1700n to=1800n
-.meas tran bl_read2 find v(xm.xcore.bl14) when v(xm.xcore.sae)='vdd/2' rise=1 from=1698n
-.meas tran blb_read2 find v(xm.xcore.blb14) when v(xm.xcore.sae)='vdd/2' rise=1 from=1698n
+.meas tran clk1 when v(clk)='vdd/2' rise=1 from=1698n
+.meas tran q0_read1 when v(q0)='vdd/2' rise=1 from=1698n to=1748n
+.meas tran q1_read1 when v(q1)='vdd/2' rise=1 from=1698n to=1748n
+.meas tran q2_read1 when v(q2)='vdd/2' rise=1 from=1698n to=1748n
+.meas tran q3_read1 when v(q3)='vdd/2' rise=1 from=1698n to=1748n
+.meas tran q4_read1 when v(q4)='vdd/2' rise=1 from=1698n to=1748n
+.meas tran q5_read1 when v(q5)='vdd/2' rise=1 from=1698n to=1748n
+.meas tran q6_read1 when v(q6)='vdd/2' rise=1 from=1698n to=1748n
+.meas tran q7_read1 when v(q7)='vdd/2' rise=1 from=1698n to=1748n
+.meas tran charge1 integ i(vdd) from=1700n to=1800n
+.meas tran bl_read1 find v(xm.xcore.bl15) when v(xm.xcore.sae)='vdd/2' rise=1 from=1698n
+.meas tran blb_read1 find v(xm.xcore.blb15) when v(xm.xcore.sae)='vdd/2' rise=1 from=1698n
+.meas tran clk2 when v(clk)='vdd/2' rise=1 from=2098n
+.meas tran q0_read2 when v(q0)='vdd/2' fall=1 from=2098n to=2148n
+.meas tran q1_read2 when v(q1)='vdd/2' fall=1 from=2098n to=2148n
+.meas tran q2_read2 when v(q2)='vdd/2' fall=1 from=2098n to=2148n
+.meas tran q3_read2 when v(q3)='vdd/2' fall=1 from=2098n to=2148n
+.meas tran q4_read2 when v(q4)='vdd/2' fall=1 from=2098n to=2148n
+.meas tran q5_read2 when v(q5)='vdd/2' fall=1 from=2098n to=2148n
+.meas tran q6_read2 when v(q6)='vdd/2' fall=1 from=2098n to=2148n
+.meas tran q7_read2 when v(q7)='vdd/2' fall=1 from=2098n to=2148n
+.meas tran charge2 integ i(vdd) from=2100n to=2200n
+.meas tran bl_read2 find v(xm.xcore.bl15) when v(xm.xcore.sae)='vdd/2' rise=1 from=2098n
+.meas tran blb_read2 find v(xm.xcore.blb15) when v(xm.xcore.sae)='vdd/2' rise=1 from=2098n
 
 * figures: the slower timed read, the costlier cycle, the smaller differential
 .meas tran access1 param='max(max(max(q0_read1,q1_read1),max(q2_read1,q3_read1)),max(max(q4_read1,q5_read1),max(q6_read1,q7_read1)))-clk1'

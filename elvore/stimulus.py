@@ -6,11 +6,11 @@ WORDS = 32
 BITS = 8
 PERIOD_NS = 100.0
 FIRST_RISE_NS = 300.0
-RESET_RELEASE_NS = 250.0
+RESET_RELEASE_NS = 520.0
 INPUT_DELAY_NS = 1.0
 EDGE_NS = 0.2
 SAMPLE_NS = 95.0
-CALIBRATION_CYCLES = 10
+CALIBRATION_CYCLES = 11
 
 
 @dataclass(frozen=True)
@@ -37,9 +37,10 @@ def rise_ns(index):
 class Sequence:
     """Cycles with a memory model that gives each read its expected word."""
 
-    def __init__(self):
+    def __init__(self, hold_data=False):
         self.cycles = [Cycle("calibrate", 0, 0xFF) for _ in range(CALIBRATION_CYCLES)]
         self.memory = {}
+        self.hold_data = hold_data
 
     def write(self, address, data):
         self.memory[address] = data
@@ -77,13 +78,20 @@ def macro_sequence():
 
 
 def read_sequence():
-    """Far row and column (word 31, bit 7); each timed read follows a read of its complement."""
-    sequence = Sequence()
+    """Both values of the far cell (word 31, bit 7), each timed read after a read of its complement.
+
+    The other word shares the far column, so the column select stays put, and the data
+    inputs hold their last written value through the reads.
+    """
+    sequence = Sequence(hold_data=True)
     sequence.write(31, 0xFF)
-    sequence.write(30, 0x00)
-    sequence.read(30)
+    sequence.write(29, 0x00)
+    sequence.read(29)
     sequence.read(31)
-    sequence.read(30)
+    sequence.write(31, 0x00)
+    sequence.write(29, 0xFF)
+    sequence.read(29)
+    sequence.read(31)
     return sequence
 
 
@@ -95,17 +103,25 @@ def standby_sequence():
 def levels(sequence):
     """Logic level of each macro input during each cycle."""
     pins = {name: [] for name in ["CEN", "WEN"] + [f"A{i}" for i in range(5)] + [f"D{b}" for b in range(BITS)]}
+    held = 0xFF
     for cycle in sequence.cycles:
         calibrating = cycle.operation == "calibrate"
         writing = cycle.operation == "write"
 
         # Calibration runs with CEN high and WEN low, and a read drives the complement on
-        # D, so a cycle that fires the write drivers when it must not corrupts the array.
+        # D (unless the sequence holds it), so a cycle that fires the write drivers when it
+        # must not corrupts the array.
         pins["CEN"].append(1 if calibrating else 0)
         pins["WEN"].append(0 if calibrating or writing else 1)
         for i in range(5):
             pins[f"A{i}"].append((cycle.address >> i) & 1)
-        data = cycle.data if writing else cycle.data ^ 0xFF
+        if writing or calibrating:
+            data = cycle.data
+        elif sequence.hold_data:
+            data = held
+        else:
+            data = cycle.data ^ 0xFF
+        held = data
         for b in range(BITS):
             pins[f"D{b}"].append((data >> b) & 1)
     return pins

@@ -1,0 +1,107 @@
+# Elvore
+
+Elvore is a 256-bit static RAM macro (32 words of 8 bits) on SKY130 for the always-on
+domain of a power-management chip. It keeps trim and configuration words through sleep,
+so its standby current must stay below 1 uA at the hot corner. Every bit has a StrongARM
+sense amplifier with a 5-bit sign-magnitude trim, and at power-up a small controller
+cancels each amplifier's offset by successive approximation, all eight at once. The core
+is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.98 V and
+0 to 70 C.
+
+```
+ CLK CEN WEN A[4:0] D[7:0]                                    RST_N
+  |    |   |    |      |                                        |
+ +v----v---v----v------v-+  PCH_N WLEN SAE WE SEL0 SEL1   +-----v------+
+ | input latches x16     |------------------------------->| elvore_cal |  VDDC
+ | timing (SAE chain)    |<-- CAL ------------------------| SAR, on the |--> READY
+ +----+------------------+                                | falling edge|
+      | A[4:1]                                            +--^------+--+
+ +----v------+ WL[15:0] +-----------------------------+      |      | TRIM[39:0]
+ | predec x2 |--------->| array: 16 x 16 bitcells     |      |      |
+ | wldrv x16 |          | row r, columns 2b and 2b+1  |      |      |
+ +-----------+          | hold bit b of words 2r, 2r+1|      |      |
+                        +--------------+--------------+      |      |
+                                       | BL/BLB x16          |      |
+                        +--------------v--------------+      |      |
+                        | colslice x8: precharge and  |------+      |
+                        | equalize x2, 2:1 mux, write |<------------+
+                        | driver, trimmed amplifier,  |--> Q[7:0]
+                        | output latch                |
+                        +-----------------------------+
+```
+
+## Results
+
+Figures come from the schematic netlists (no block is drawn yet), from the runs named
+beside them; `signoff/pending` lists every row not met and every part not built.
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | array and periphery |
+| VDDC | supply | controller, at the same voltage, kept apart so its leakage is reported alone |
+| CLK | input | 10 MHz clock, stopped low in standby |
+| CEN, WEN | input | active-low enable and write, captured at the clock rise |
+| A[4:0] | input | A[4:1] the row, A[0] the word of the row's column pair |
+| D[7:0] | input | write data |
+| Q[7:0] | output | read data, held until the next read |
+| RST_N | input | low clears the trim codes and READY; calibration starts when it rises |
+| READY | output | high once all eight codes are held |
+
+## Operation
+
+While CLK is low the bitlines are precharged and equalized, every wordline is low and
+the input latches are transparent. The latches close at the clock rise and precharge
+turns off. A read raises the addressed wordline and fires the sense amplifiers from an
+inverter chain that starts beside the wordline drivers, so the decode delay is tracked.
+A write drives the selected column pair through the mux for the whole high phase. At the
+clock fall the wordline and write drivers turn off first, then precharge returns, and
+only then do the input latches reopen, so an input that changes just after the clock
+rise cannot reach the cycle in progress. Inputs must be stable from the clock rise for
+1 ns (the benches change them then) and set up before it.
+
+After RST_N rises the controller holds CAL high for five cycles. A CAL cycle is a read
+with every wordline and the write drivers held off, whatever CEN and WEN are, so each
+amplifier fires on its own precharged, floating inputs. The first decision, at code
+zero, sets each sign; the next four set the magnitude bits from the MSB. The controller
+samples Q and moves CAL and TRIM only on the falling clock edge, while precharge holds
+the inputs. It then holds the codes, turns on the half-LSB centring legs and raises
+READY. The user must keep the clock running for eight cycles after RST_N rises, with
+RST_N itself held low over at least one falling clock edge.
+
+## Set-up
+
+The project needs ngspice 45, Icarus Verilog 13 built with libvvp (for ngspice's
+d_cosim), Python 3.11 with numpy, scipy and pytest (`requirements.txt`), the SKY130A kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches
+at every corner and judges each figure against the specification. Only a run whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on
+`signoff/pending`.
+
+The main job, the whole macro at the typical corner, and the tests:
+
+```
+make sim BENCH=macro CORNER=tt
+make test
+```
+
+`make build` compiles the controller for d_cosim and checks that the generated netlists
+and stimuli match their generator (`tools/gen_netlists.py`). `make signoff` runs
+`signoff run` on each configuration in `signoff/`, and `.ci/run` does all of this from a
+fresh clone.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| cells | leaf cells, one hand-written subcircuit each |
+| netlist | column slice (hand-written); array, core, controller wrapper and macro (generated) |
+| rtl | calibration controller and its d_cosim wrapper |
+| benches | ngspice decks run by signoff, their generated stimuli, and development decks in dev/ |
+| elvore | measurement code and bench posts (Python) |
+| tools | bitcell sizing script, netlist generator |
+| tests | pytest tests, controller benches, planted faults, and test inputs in cases/ |
+| doc | design review table and design failures |
