@@ -18,6 +18,10 @@ xm clk cen wen rst_n a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6
 
 .control
 set num_threads=1
+
+* XSPICE drops trtol to 1 whenever the deck holds bridges, which doubles the timepoints;
+* the analog default of 7 is kept here.
+set xtrtol=7
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ready) v(clk)
 run
 set wr_singlescale
