@@ -15,99 +15,179 @@ XM8 OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.5 ad=0.435 as=0.435 pd=3
 XM9 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * precharge, on while SAE is low
-XM10 OUTB SAE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM10 OUTB SAE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on in standby
 XM11 OUT SAE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM12 X SAE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM13 Y SAE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* trim decode: EYk = Tk & T4 (legs on Y pull the decision toward 0), EXk = Tk & !T4
-XM14 T0N T0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM15 T0N T0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM16 T1N T1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM17 T1N T1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM18 T2N T2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM19 T2N T2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM20 T3N T3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM21 T3N T3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM22 HALFN HALF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM23 HALFN HALF VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM24 T4N T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM25 T4N T4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM26 EY0 T0N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM27 EY0 T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM28 PEY0 T0N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM29 EY0 T4N PEY0 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM30 EX0 T0N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM31 EX0 T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM32 PEX0 T0N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM33 EX0 T4 PEX0 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM34 EY1 T1N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM35 EY1 T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM36 PEY1 T1N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM37 EY1 T4N PEY1 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM38 EX1 T1N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM39 EX1 T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM40 PEX1 T1N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM41 EX1 T4 PEX1 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM42 EY2 T2N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM43 EY2 T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM44 PEY2 T2N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM45 EY2 T4N PEY2 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM46 EX2 T2N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM47 EX2 T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM48 PEX2 T2N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM49 EX2 T4 PEX2 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM50 EY3 T3N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM51 EY3 T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM52 PEY3 T3N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM53 EY3 T4N PEY3 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM54 EX3 T3N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM55 EX3 T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM56 PEX3 T3N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM57 EX3 T4 PEX3 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM58 EYH HALFN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM59 EYH T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM60 PEYH HALFN VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM61 EYH T4N PEYH VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM62 EXH HALFN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM63 EXH T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM64 PEXH HALFN VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM65 EXH T4 PEXH VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Trim decode. A low leg line turns its legs on, and T4 high picks the X side. Each line is
+* driven by an inverter of its own, so its pull-up does not change with the code and the
+* lines on X and Y bounce alike when the nodes fall.
+XM14 T4N T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM15 T4N T4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM16 NX3 T3 SX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM17 SX3 T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM18 NX3 T3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM19 NX3 T4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM20 EX3 NX3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM21 EX3 NX3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM22 LX3 EX3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM23 LX3 EX3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM24 NY3 T3 SY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM25 SY3 T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM26 NY3 T3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM27 NY3 T4N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM28 EY3 NY3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM29 EY3 NY3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM30 LY3 EY3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM31 LY3 EY3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM32 NX2 T2 SX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM33 SX2 T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM34 NX2 T2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM35 NX2 T4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM36 EX2 NX2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM37 EX2 NX2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM38 LX2 EX2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM39 LX2 EX2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM40 NY2 T2 SY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM41 SY2 T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM42 NY2 T2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM43 NY2 T4N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM44 EY2 NY2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM45 EY2 NY2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM46 LY2 EY2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM47 LY2 EY2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM48 NX1 T1 SX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM49 SX1 T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM50 NX1 T1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM51 NX1 T4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM52 EX1 NX1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM53 EX1 NX1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM54 LX1 EX1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM55 LX1 EX1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM56 NY1 T1 SY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM57 SY1 T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM58 NY1 T1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM59 NY1 T4N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM60 EY1 NY1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM61 EY1 NY1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM62 LY1 EY1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM63 LY1 EY1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM64 NX0 T0 SX0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM65 SX0 T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM66 NX0 T0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM67 NX0 T4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM68 EX0 NX0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM69 EX0 NX0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM70 LX0 EX0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM71 LX0 EX0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM72 NY0 T0 SY0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM73 SY0 T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM74 NY0 T0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM75 NY0 T4N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM76 EY0 NY0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM77 EY0 NY0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM78 LY0 EY0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM79 LY0 EY0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM80 NXH HALF SXH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM81 SXH T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM82 NXH HALF VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM83 NXH T4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM84 EXH NXH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM85 EXH NXH VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM86 LXH EXH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM87 LXH EXH VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM88 NYH HALF SYH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM89 SYH T4N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM90 NYH HALF VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM91 NYH T4N VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM92 EYH NYH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM93 EYH NYH VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM94 LYH EYH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM95 LYH EYH VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trim legs: unit devices at the input common mode when on, mirrored on X and Y
-XM66 X EX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM67 X EX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM68 X EX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM69 X EX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM70 X EX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM71 X EX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM72 X EX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM73 X EX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM74 Y EY3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM75 Y EY3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM76 Y EY3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM77 Y EY3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM78 Y EY3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM79 Y EY3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM80 Y EY3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM81 Y EY3 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM82 X EX2 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM83 X EX2 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM84 X EX2 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM85 X EX2 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM86 Y EY2 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM87 Y EY2 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM88 Y EY2 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM89 Y EY2 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM90 X EX1 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM91 X EX1 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM92 Y EY1 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM93 Y EY1 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM94 X EX0 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM95 Y EY0 TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* half leg: two units in series
-XM96 X EXH HX VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM97 HX EXH TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM98 Y EYH HY VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM99 HY EYH TAIL VSS sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Trim legs: each is an NMOS gate capacitor on X or Y whose channel end sits on its
+* decode line. Pulling the line low inverts the channel and adds the gate capacitance to
+* the node, which slows it. The lines are static while SAE fires, so no charge is switched.
+* X side: 8-4-2-1 units of two devices, and one device for the half leg
+XM96 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM97 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM98 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM99 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM100 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM101 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM102 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM103 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM104 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM105 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM106 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM107 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM108 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM109 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM110 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM111 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM112 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM113 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM114 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM115 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM116 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM117 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM118 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM119 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM120 LX1 X LX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM121 LX1 X LX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM122 LX1 X LX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM123 LX1 X LX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM124 LX0 X LX0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM125 LX0 X LX0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM126 LXH X LXH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Y side: 8-4-2-1 units of two devices, and one device for the half leg
+XM127 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM128 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM129 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM130 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM131 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM132 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM133 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM134 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM135 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM136 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM137 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM138 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM139 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM140 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM141 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM142 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM143 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM144 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM145 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM146 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM147 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM148 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM149 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM150 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM151 LY1 Y LY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM152 LY1 Y LY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM153 LY1 Y LY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM154 LY1 Y LY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM155 LY0 Y LY0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM156 LY0 Y LY0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM157 LYH Y LYH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fixed gate load on X and Y, sets the step near 4 mV at tt
+XM158 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM159 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM160 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM161 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM162 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM163 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM164 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM165 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM166 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM167 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM168 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM169 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM170 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM171 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM172 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM173 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends senseamp
