@@ -18,7 +18,7 @@ xm clk cen wen rst_n a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6
 
 .save v(clk) v(ready) i(vdd) i(vddc)
 
-* The clock stops after the last calibration cycle (rise at 1200 ns, fall at 1250 ns).
+* The clock stops after the last calibration cycle (rise at 1300 ns, fall at 1350 ns).
 * Two windows after it show whether the current has settled.
 .meas tran ready_ns when v(ready)='vdd/2' rise=1
 .meas tran early avg i(vdd) from=2300n to=2800n

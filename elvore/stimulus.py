@@ -139,7 +139,7 @@ def pwl(values, vdd="vdd"):
     return " ".join(points)
 
 
-def stimulus(sequence, title, settle_ns=None):
+def stimulus(sequence, title, settle_ns=None, step_limit_ns=5):
     """Sources, drivers and loads; with settle_ns the clock stops low after the sequence."""
     end_ns = rise_ns(len(sequence.cycles))
     count = ""
@@ -173,5 +173,5 @@ def stimulus(sequence, title, settle_ns=None):
         lines.append(f"* read {number}: word {cycle.address}, {cycle.data:#04x}, {rise_ns(index):.0f} ns\n")
 
     # the step limit keeps the quiet parts of each cycle cheap; edges set their own steps
-    lines.append(f"\n.tran 1n {end_ns:.0f}n 0 5n\n")
+    lines.append(f"\n.tran 1n {end_ns:.0f}n 0 {step_limit_ns}n\n")
     return "".join(lines)

@@ -163,7 +163,10 @@ def main():
 
     benches = pathlib.Path(args.benches)
     benches.mkdir(parents=True, exist_ok=True)
-    (benches / "macro_stimulus.spice").write_text(stimulus.stimulus(stimulus.macro_sequence(), "macro bench"))
+    # the macro bench counts bit errors over 200 cycles, so it takes longer steps
+    (benches / "macro_stimulus.spice").write_text(
+        stimulus.stimulus(stimulus.macro_sequence(), "macro bench", step_limit_ns=20)
+    )
     (benches / "read_stimulus.spice").write_text(stimulus.stimulus(stimulus.read_sequence(), "read bench"))
     (benches / "standby_stimulus.spice").write_text(
         stimulus.stimulus(stimulus.standby_sequence(), "standby bench", settle_ns=STANDBY_SETTLE_NS)

@@ -60,8 +60,8 @@ inverter chain that starts beside the wordline drivers, so the decode delay is t
 A write drives the selected column pair through the mux for the whole high phase. At the
 clock fall the wordline and write drivers turn off first, then precharge returns, and
 only then do the input latches reopen, so an input that changes just after the clock
-rise cannot reach the cycle in progress. Inputs must be stable from the clock rise for
-1 ns (the benches change them then) and set up before it.
+rise cannot reach the cycle in progress. The benches change every input 1 ns after the
+clock rise; setup and hold times are not characterised yet.
 
 After RST_N rises the controller holds CAL high for five cycles. A CAL cycle is a read
 with every wordline and the write drivers held off, whatever CEN and WEN are, so each

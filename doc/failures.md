@@ -8,7 +8,11 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **Trim bits landed on the wrong amplifiers.** d_cosim lists each vector port MSB first, so a netlist that listed q[0] and trim[0] first crossed the bits. Fix: tools/gen_netlists.py lists the vectors MSB first; a static test with amplifiers 0 to 3 deciding 1 gave sign bits on TRIM4, TRIM9, TRIM14 and TRIM19 only.
 
-**A second transient in one session hangs.** After `reset`, the next `tran` waits forever on the Icarus side. Each bench that holds the controller therefore runs one transient.
+**A second transient in one session hangs.** After `reset`, the next `tran` waits on the Icarus side ("This VVP simulation has already run and can not be reused"). Each bench that holds the controller therefore runs one transient, and the offset bench pauses it with `stop when` and `resume` to change its inputs.
+
+**The controller never left reset.** Its flops reset on a falling edge of RST_N or, while RST_N is low, on a falling clock edge. A bench whose RST_N was low from time zero and rose before the first falling clock edge left every state unknown, so CAL never rose. Fix in the benches: RST_N is held low over at least one falling clock edge, and the README states this for users.
+
+**The built controller was overwritten.** A development command compiled the bare controller to the file that the co-simulation loads, whose top then had no outputs ("mismatched XSPICE/co-simulator output counts: 42/0"). Fix: the co-simulated build has a name of its own, build/rtl/elvore_cal_cosim.vvp, and `make build` always rebuilds it.
 
 ## Bitcell
 
@@ -18,6 +22,26 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **Butterflies with extra middle crossings.** At ss, and at sf with narrow pull-downs, both half-curves follow one line of slope -1 near the metastable point and cross three times there, so the first SNM post refused those butterflies. Fix: gaps under 1 mV count as touching, and the lobes are taken outside the outermost crossings. The result agrees with a brute-force square search to 0.6 mV at sf.
 
+## Sense amplifier
+
+**The output latch loaded the amplifier by its stored state.** The first NAND SR latch hung its gates on OUT and OUTB, so the previous read set which side carried more capacitance. The offset bench found the threshold at +25.5 mV after Q = 0 and -27.6 mV after Q = 1 (tt, code 0). Fix: OUT and OUTB each drive a small inverter, and a NOR SR latch follows; the threshold is -0.5 mV from either state.
+
+**The first trim legs had the wrong sign.** Legs of 0.42/1.0 um from X and Y to the tail acted through their switched channel charge, not their current: code +1 moved the threshold by -7.1 mV at tt, and the step ran from 2.6 mV (fs) to 5.1 mV (ff). Fix: each leg is now an NMOS gate capacitor on X or Y whose channel sits on a static decode line, so only the switched capacitance acts and the sign holds at every corner.
+
+**The decode lines gave an offset of their own.** Lines driven straight from NAND2 gates had a pull-up strength that followed T4, bounced by up to 310 mV as X and Y fell, and gave 6.8 mV of offset at code 0 that followed T4 alone. Fix: every line ends in an inverter; code 0 now sits at 0.17 mV.
+
+**The trim step still spreads 2x over the corners.** The switched-capacitance step follows the input pair's I/gm: 2.55 mV at ss, 4.05 mV at tt and 5.18 mV at ff in the offset bench, against a 1.5x aim. Not fixed yet.
+
+## Timing
+
+**The first SAE chain was too slow.** Six inverters at L = 1.0 um gave 2.83 ns from the far wordline to SAE at tt, so the bitline had swung its full 1.84 V first. The chain now uses L = 0.5 um: 0.87 ns at tt and 0.68 ns at ff in the development deck.
+
+**Precharge returned too close to the wordline fall.** With two inverters after the WLEN and WE NOR, PCH_N fell 0.14 ns after the far wordline at ff. Two more inverters in the idle path put the far wordline 76 ps (ff) to 99 ps (tt) below 10% before PCH_N reaches 90%.
+
+**Precharge was still on as the wordline rose.** With a 4 um pull-up, PCH_N reached 90% 2 ps after the near wordline reached 10% at tt. The pull-up is now 8 um, which gives 135 ps (tt) and 85 ps (ff) of gap.
+
 ## Whole-macro simulation
 
-**The whole-macro transient ran for hours.** With a 0.2 ns print step, ngspice capped the internal step at 0.2 ns for the whole 24 us run, and the sparse solver spent half of each step factoring. Fix: the benches set a 5 ns step limit (edges still get their own small steps) and use KLU, which halved the transient time.
+**The whole-macro transient ran for hours.** With a 0.2 ns print step, ngspice capped the internal step at 0.2 ns for the whole 20 us run, the sparse solver spent half of each step factoring, and XSPICE's bridges silently cut the truncation-error tolerance trtol from 7 to 1, which doubled the timepoints again. Fix: the benches set a step limit of a few ns (edges still get their own small steps), use KLU, and the macro and offset benches set `xtrtol=7`. A 40-cycle piece of the macro bench went from 9648 to 4825 timepoints with the last change alone.
+
+**Read energy moved with the time step.** The integrated supply charge of one read came to 6.17 pJ with trtol at 7 and 5.93 pJ with trtol at 1 (tt, 5 ns step limit). The read bench is short, so it keeps ngspice's XSPICE default of 1.
