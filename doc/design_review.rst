@@ -68,7 +68,7 @@ is a later part says so, and that part is on signoff/pending.
    * - R11
      - The trim step's size and sign move with the leg's regime and the corner.
      - High
-     - The leg regime is chosen so the step keeps its sign and stays within 1.5x over the corners.
+     - The legs are gate capacitors switched on X and Y (the switched-charge regime), so the step keeps its sign at every corner. The step still follows the input pair's I/gm and spreads 2.0x (2.55 mV at ss, 4.05 mV at tt, 5.18 mV at ff), over the 1.5x aim, so this case stays open and is listed.
      - offset bench prints each corner's LSB from the held code +-1
    * - R12
      - The first SAR decision reads a Q that no CAL cycle fired.
@@ -98,7 +98,7 @@ is a later part says so, and that part is on signoff/pending.
    * - S1
      - Codes set at one supply and temperature leave more than 8 mV once the supply moves, and a bench that calibrates and measures at one point cannot see it.
      - High
-     - The offset bench keeps the codes and also measures at the other supply end. Temperature cannot move within one run, so the temperature case stays with R13.
+     - The offset bench keeps the codes, ramps the supply to the other end of its range after READY and searches again; trimmed_mv is the worse of the two. Temperature cannot move within one run, so the temperature half stays open with R13.
      - offset bench; crossings run for temperature (listed)
    * - S2
      - Input latches that reopen at clock fall while the wordline is still high let a write reach the next address.
