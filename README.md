@@ -32,10 +32,30 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 
 ## Results
 
-Figures come from the schematic netlists (no block is drawn yet), from the runs named
-beside them; `signoff/pending` lists every row not met and every part not built.
+Every figure below comes from the schematic netlists with estimated wire loads; no block is
+drawn or extracted yet, and there is no model yet. Each names the `signoff sim` run that
+made it (all on 2026-12-24, `--samples 0` unless a sample count is given).
 
-RESULTS_TABLE
+| row | limit | figure | corners | run |
+|---|---|---|---|---|
+| function_tt, function | 0 bit errors | 0 of 768 bits read | tt, ss, ff, sf, fs | `macro --corner tt,ss,ff,sf,fs` |
+| access_time | <= 10 ns at ss, 0 and 70 C | 2.09 ns at tt (ss not yet measured) | tt | `read --corner tt` |
+| read_energy | <= 6 pJ at tt | 5.93 pJ | tt | `read --corner tt` |
+| bitline differential at SAE (no row) | | 1803 mV (full swing) | tt | `read --corner tt` |
+| sa_offset_trimmed | <= 8 mV | 3.68 mV, worst of 2 samples | tt | `offset --corner tt --samples 2` |
+| sa_offset_untrimmed | reported | -14.7 to +17.8 mV over 2 samples | tt | `offset --corner tt --samples 2` |
+| trim_headroom | >= 1 LSB | 11 LSB | tt | `offset --corner tt --samples 2` |
+| trim step (no row) | 3.2 to 4.5 mV aimed | 2.55 (ss), 4.05 (tt), 5.18 mV (ff) | ss, tt, ff | `offset --corner ss,tt,ff` |
+| read_snm | >= 100 mV | 155.5 mV, worst of 100 samples (sf) | all five | `snm --samples 100` at each corner |
+| write_trip | >= 300 mV | 502.4 mV, worst of 100 samples (fs) | all five | `wtrip --samples 100` at each corner |
+| retention_voltage (stretch) | <= 800 mV | 310.6 mV, worst of 20 samples (ss) | all five | `drv --samples 20` at each corner |
+| standby | <= 1 uA at ff | 0.022 uA | ff | `standby --corner ff` |
+| ctrl_bench | 0 failures | 0 | logic | `ctrl_tb` |
+| ctrl_reset | 0 unknown outputs | 0 | logic | `ctrl_reset` |
+
+The last line of `signoff run` is SIGNOFF OPEN while `signoff/pending` holds rows: the
+model, the controller's flow and leakage, the drawn slice and the offset rows over all
+samples and corners among them.
 
 ## Pins
 
