@@ -34,17 +34,18 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 
 Every figure below comes from the schematic netlists with estimated wire loads; no block is
 drawn or extracted yet, and there is no model yet. Each names the `signoff sim` run that
-made it (all on 2026-12-24, `--samples 0` unless a sample count is given).
+made it (all on 2026-12-24, `--samples 0` unless a sample count is given), or the CI run
+of commit 0fc7e00 on a fresh clone (2026-12-25), read from its run folders while it ran.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
 | function_tt, function | 0 bit errors | 0 of 768 bits read | tt, ss, ff, sf, fs | `macro --corner tt,ss,ff,sf,fs` |
-| access_time | <= 10 ns at ss, 0 and 70 C | 2.09 ns at tt (ss not yet measured) | tt | `read --corner tt` |
+| access_time | <= 10 ns at ss, 0 and 70 C | 3.08 ns at ss 0 C, 3.06 ns at ss 70 C (2.09 ns at tt) | ss | CI run (below); `read --corner tt` |
 | read_energy | <= 6 pJ at tt | 5.93 pJ | tt | `read --corner tt` |
 | bitline differential at SAE (no row) | | 1803 mV (full swing) | tt | `read --corner tt` |
-| sa_offset_trimmed | <= 8 mV | 3.68 mV, worst of 2 samples | tt | `offset --corner tt --samples 2` |
+| sa_offset_trimmed | <= 8 mV | missed: 11.25 mV at ss, 8.32 mV at ff, 6.69 mV at tt, worst of 20 samples (7.71 mV over 6 samples at sf; fs not reached) | tt, ss, ff, sf | CI run (below) |
 | sa_offset_untrimmed | reported | -14.7 to +17.8 mV over 2 samples | tt | `offset --corner tt --samples 2` |
-| trim_headroom | >= 1 LSB | 11 LSB | tt | `offset --corner tt --samples 2` |
+| trim_headroom | >= 1 LSB | 6 LSB, smallest of 20 samples (ss) | tt, ss, ff, sf | CI run (below) |
 | trim step (no row) | 3.2 to 4.5 mV aimed | 2.55 (ss), 4.05 (tt), 5.18 mV (ff) | ss, tt, ff | `offset --corner ss,tt,ff` |
 | read_snm | >= 100 mV | 155.5 mV, worst of 100 samples (sf) | all five | `snm --samples 100` at each corner |
 | write_trip | >= 300 mV | 502.4 mV, worst of 100 samples (fs) | all five | `wtrip --samples 100` at each corner |
@@ -112,6 +113,16 @@ make test
 and stimuli match their generator (`tools/gen_netlists.py`). `make signoff` runs
 `signoff run` on each configuration in `signoff/`, and `.ci/run` does all of this from a
 fresh clone.
+
+## CI
+
+`.ci/run` installs its packages, builds, runs the tests and then `signoff run -j 6` (a
+whole-macro ngspice run takes 3.3 GB, so eight at once run out of the 24 GB here). The
+run of commit 0fc7e00 on 8 cores passed the build and the 84 tests and had, after 90
+minutes, finished the macro at all five corners, the read bench at ss and 66 of the 100
+offset samples; it had not ended when this was written, so its verdict line is not
+known. At that rate a whole run takes about 2 h 20 min, far past the 30 minutes aimed
+at, almost all of it in the offset bench (about 5 minutes a sample).
 
 ## Layout of the repository
 
