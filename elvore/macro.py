@@ -4,8 +4,6 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 from elvore import stimulus
 from elvore.waveform import read_table, sample
 
@@ -20,12 +18,12 @@ def bit_errors(table, vdd, sequence):
     if ready < 0.5 * vdd:
         return total, total, False
 
+    times = [(stimulus.rise_ns(index) + stimulus.SAMPLE_NS) * 1e-9 for index, _ in reads]
     errors = 0
-    for index, cycle in reads:
-        at = (stimulus.rise_ns(index) + stimulus.SAMPLE_NS) * 1e-9
-        for bit in range(stimulus.BITS):
-            level = sample(table, bit + 1, [at])[0] > 0.5 * vdd
-            errors += level != bool((cycle.data >> bit) & 1)
+    for bit in range(stimulus.BITS):
+        levels = sample(table, bit + 1, times) > 0.5 * vdd
+        expected = [bool((cycle.data >> bit) & 1) for _, cycle in reads]
+        errors += int((levels != expected).sum())
     return errors, total, True
 
 
