@@ -17,11 +17,14 @@ build/rtl/elvore_cal_cosim.vvp: rtl/elvore_cal.sv rtl/elvore_cal_cosim.sv
 
 netlists:
 	$(PYTHON) tools/gen_netlists.py
+	$(PYTHON) tools/gen_offset_bench.py
 
 # the committed netlists and stimuli must be what the script types out now
 check-generated:
 	rm -rf build/generated
 	$(PYTHON) tools/gen_netlists.py --out build/generated/netlist --benches build/generated/benches
+	$(PYTHON) tools/gen_offset_bench.py --out build/generated/offset
+	diff -q build/generated/offset/offset.sp benches/offset.sp || exit 1
 	for file in build/generated/netlist/*.spice; do diff -q $$file netlist/$$(basename $$file) || exit 1; done
 	for file in build/generated/benches/*.spice; do diff -q $$file benches/$$(basename $$file) || exit 1; done
 
@@ -31,8 +34,11 @@ test:
 sim: build
 	signoff sim signoff/elvore.toml $(BENCH) --corner $(CORNER)
 
+# One job a core, and no more than memory holds: a whole-macro run takes about 3.3 GB
+JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.5))))")
+
 signoff: build
-	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 clean:
 	rm -rf build

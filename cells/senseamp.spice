@@ -106,88 +106,24 @@ XM93 EYH NYH VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 p
 XM94 LYH EYH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM95 LYH EYH VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Trim legs: each is an NMOS gate capacitor on X or Y whose channel end sits on its
+* Trim legs: each is an NMOS gate capacitor on X or Y whose channel ends sit on its
 * decode line. Pulling the line low inverts the channel and adds the gate capacitance to
 * the node, which slows it. The lines are static while SAE fires, so no charge is switched.
-* X side: 8-4-2-1 units of two devices, and one device for the half leg
-XM96 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM97 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM98 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM99 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM100 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM101 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM102 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM103 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM104 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM105 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM106 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM107 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM108 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM109 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM110 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM111 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM112 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM113 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM114 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM115 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM116 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM117 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM118 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM119 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM120 LX1 X LX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM121 LX1 X LX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM122 LX1 X LX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM123 LX1 X LX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM124 LX0 X LX0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM125 LX0 X LX0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM126 LXH X LXH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Y side: 8-4-2-1 units of two devices, and one device for the half leg
-XM127 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM128 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM129 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM130 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM131 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM132 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM133 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM134 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM135 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM136 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM137 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM138 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM139 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM140 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM141 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM142 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM143 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM144 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM145 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM146 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM147 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM148 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM149 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM150 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM151 LY1 Y LY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM152 LY1 Y LY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM153 LY1 Y LY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM154 LY1 Y LY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM155 LY0 Y LY0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM156 LY0 Y LY0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM157 LYH Y LYH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fixed gate load on X and Y, sets the step near 4 mV at tt
-XM158 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM159 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM160 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM161 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM162 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM163 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM164 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM165 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM166 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM167 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM168 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM169 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM170 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM171 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM172 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM173 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Every leg is made of 0.42/0.15 um fingers, binary weighted 16-8-4-2 with one finger for
+* the half leg, so all legs share one finger geometry and their steps stay in ratio.
+* X side
+XM96 LX3 X LX3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=16 ad=1.949 as=1.949 pd=14.56 ps=14.56 $ bit 3, 16 fingers
+XM97 LX2 X LX2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=8 ad=0.9744 as=0.9744 pd=7.28 ps=7.28 $ bit 2, 8 fingers
+XM98 LX1 X LX1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=4 ad=0.4872 as=0.4872 pd=3.64 ps=3.64 $ bit 1, 4 fingers
+XM99 LX0 X LX0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 ad=0.2436 as=0.2436 pd=1.82 ps=1.82 $ bit 0, 2 fingers
+XM100 LXH X LXH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half leg, 1 finger
+* Y side, the mirror of X
+XM101 LY3 Y LY3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=16 ad=1.949 as=1.949 pd=14.56 ps=14.56
+XM102 LY2 Y LY2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=8 ad=0.9744 as=0.9744 pd=7.28 ps=7.28
+XM103 LY1 Y LY1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=4 ad=0.4872 as=0.4872 pd=3.64 ps=3.64
+XM104 LY0 Y LY0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 ad=0.2436 as=0.2436 pd=1.82 ps=1.82
+XM105 LYH Y LYH VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fixed gate load on X and Y, eight 1.0/0.5 um fingers a side, sets the step near 4 mV at tt
+XM106 VSS X VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8.0 nf=8 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XM107 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8.0 nf=8 ad=2.32 as=2.32 pd=17.16 ps=17.16
 .ends senseamp

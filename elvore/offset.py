@@ -11,7 +11,7 @@ FULL_SCALE = 15
 
 # Searches the testbench runs, by the number it prints, and their bisection steps
 HELD, ZERO, BELOW, ABOVE, OTHER_SUPPLY = range(5)
-STEPS = {HELD: 7, ZERO: 8, BELOW: 7, ABOVE: 7, OTHER_SUPPLY: 7}
+STEPS = {HELD: 6, ZERO: 7, BELOW: 7, ABOVE: 7, OTHER_SUPPLY: 6}
 
 # A latch output between these fractions of the supply has not resolved
 UNRESOLVED = (0.2, 0.8)

@@ -6,29 +6,24 @@ from pathlib import Path
 
 import numpy as np
 
+from elvore.waveform import WrdataError, read_wrdata
+
 QB_OF_Q = "snm_qb_of_q.txt"
 Q_OF_QB = "snm_q_of_qb.txt"
 TOUCHING = 1e-3
 
 
-class CurveError(ValueError):
+class CurveError(WrdataError):
     pass
 
 
 def read_curve(path):
     """Swept input, output and supply from a wrdata file of two vectors (input, output, input, supply)."""
-    path = Path(path)
-    if not path.is_file():
-        raise CurveError(f"{path}: no such file")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise CurveError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] != 4 or table.shape[0] < 20:
-        raise CurveError(f"{path}: expected at least 20 rows of 4 columns, found {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise CurveError(f"{path}: values that are not numbers")
-    swept, output, supply = table[:, 0], table[:, 1], table[:, 3]
+        swept, values = read_wrdata(path, 2, min_rows=20)
+    except WrdataError as error:
+        raise CurveError(str(error)) from None
+    output, supply = values.T
     top = supply.max()
     if top <= 0 or np.ptp(supply) > 1e-3 * top:
         raise CurveError(f"{path}: the supply is not constant and positive")

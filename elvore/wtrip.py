@@ -6,30 +6,24 @@ from pathlib import Path
 
 import numpy as np
 
+from elvore.waveform import WrdataError, read_wrdata
+
 RAMP = "wtrip_ramp.txt"
 
 
-class RampError(ValueError):
+class RampError(WrdataError):
     pass
 
 
 def read_ramp(path):
     """Time, bitline drive, V(BL), V(Q), V(QB) and the supply from a wrdata file of five vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise RampError(f"{path}: no such file")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RampError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] != 10 or table.shape[0] < 20:
-        raise RampError(f"{path}: expected at least 20 rows of 10 columns, found {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise RampError(f"{path}: values that are not numbers")
-    time = table[:, 0]
-    if np.any(table[:, 0::2] != time[:, None]) or np.any(np.diff(time) <= 0):
-        raise RampError(f"{path}: the time columns disagree or do not rise")
-    drive, bitline, q, qb, supply = table[:, 1::2].T
+        time, values = read_wrdata(path, 5, min_rows=20)
+    except WrdataError as error:
+        raise RampError(str(error)) from None
+    if np.any(np.diff(time) <= 0):
+        raise RampError(f"{path}: the time does not rise at every point")
+    drive, bitline, q, qb, supply = values.T
     top = supply.max()
     if top <= 0 or np.ptp(supply) > 1e-3 * top:
         raise RampError(f"{path}: the supply is not constant and positive")

@@ -14,6 +14,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from elvore.waveform import WrdataError, read_wrdata  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = ROOT / "signoff" / "elvore.limits.toml"
@@ -76,15 +80,10 @@ def run_ngspice(deck, folder):
 
 def read_columns(path, count):
     """The y columns of a wrdata file of count vectors, and the shared x."""
-    if not path.is_file():
-        raise SimulationError(f"{path} was not written")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"{path}: unreadable ({error})") from None
-    if table.shape[1] != 2 * count or not np.all(np.isfinite(table)):
-        raise SimulationError(f"{path}: expected {2 * count} numeric columns")
-    return table[:, 0], table[:, 1::2]
+        return read_wrdata(path, count)
+    except WrdataError as error:
+        raise SimulationError(str(error)) from None
 
 
 # ---- device sweeps ----------------------------------------------------------------------

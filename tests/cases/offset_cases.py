@@ -1,6 +1,11 @@
 """Writes the offset post's test logs: the testbench's records from a linear bitline model."""
 
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from elvore.offset import STEPS  # noqa: E402  (the bench's step counts)
 
 HERE = Path(__file__).parent
 SUPPLY = 1.8
@@ -20,7 +25,7 @@ AMPLIFIERS = [
     (0, 9, 36.0, 2.1, 1.7, 4.1),
 ]
 
-SPANS = {0: (0.3, 7), 1: (2.0, 8), 2: (0.3, 7), 3: (0.3, 7), 4: (0.3, 7)}
+SPANS = {search: (1.2 if search == 1 else 0.3, STEPS[search]) for search in range(5)}
 
 
 def position(code, sign):

@@ -32,6 +32,12 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **The trim step still spreads 2x over the corners.** The switched-capacitance step follows the input pair's I/gm: 2.55 mV at ss, 4.05 mV at tt and 5.18 mV at ff in the offset bench, against a 1.5x aim. Not fixed yet.
 
+## Offset bench
+
+**The offset bench took five minutes a sample.** A sample ran 46 cycles of 100 ns on 2329 transistors, and four fifths of the time went into evaluating them. Each amplifier carried its trim legs as 62 unit devices and its fixed load as 16, and the 40 kit OR gates that override the codes added 240 more. Fix: each leg and each load is now one multi-finger device of the same finger geometry, the override is a behavioural max() through 1 kOhm, the bench uses KLU, and the searches run at 25 MHz with the read timing kept and 33 bisection steps in place of 36. With mismatch off at tt, the old deck gave the same thresholds with either form of the amplifier, to 0.01 mV. A sample now takes 84 s alone (`offset --corner tt --samples 0`) and 20 samples take 8 min 9 s six at a time (`offset --corner tt -j 6`), still over the 60 s budget. Note that the kit draws one mismatch value per device and scales its narrow-width factor by the total width, so a multi-finger leg spreads about 1.5x less than the same fingers drawn apart.
+
+**ngspice's device bypass moved the thresholds.** `.options bypass=1` cut the offset bench's analysis time by 11% but moved the untrimmed threshold from -0.451 to -0.380 mV and the LSB from 4.053 to 4.000 mV (tt, mismatch off), so the benches leave it off. Gear integration took a third longer than the trapezoidal rule.
+
 ## Timing
 
 **The first SAE chain was too slow.** Six inverters at L = 1.0 um gave 2.83 ns from the far wordline to SAE at tt, so the bitline had swung its full 1.84 V first. The chain now uses L = 0.5 um: 0.87 ns at tt and 0.68 ns at ff in the development deck.
