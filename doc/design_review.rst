@@ -63,12 +63,12 @@ is a later part says so, and that part is on signoff/pending.
    * - R10
      - A linear offset sweep takes 3 to 13 minutes a run.
      - Medium
-     - The offset search is a bisection with a fixed count, and drv bisects VDD. Each bench sets its minutes.
+     - The offset search is a bisection with a fixed count (33 read cycles for five searches), and drv bisects VDD. Each bench sets its minutes. An offset sample still takes 84 s alone against its 60 s budget, so the bench's time is listed.
      - CI wall time in the README
    * - R11
      - The trim step's size and sign move with the leg's regime and the corner.
      - High
-     - The legs are gate capacitors switched on X and Y (the switched-charge regime), so the step keeps its sign at every corner. The step still follows the input pair's I/gm and spreads 2.0x (2.55 mV at ss, 4.05 mV at tt, 5.18 mV at ff), over the 1.5x aim, so this case stays open and is listed.
+     - The legs are gate capacitors switched on X and Y (the switched-charge regime), so the step keeps its sign at every corner. The step still follows the input pair's I/gm and spreads 2.2x (2.38 mV at fs to 5.35 mV at ff over 20 samples a corner, CI run of 64d3644), over the 1.5x aim, so this case stays open and is listed.
      - offset bench prints each corner's LSB from the held code +-1
    * - R12
      - The first SAR decision reads a Q that no CAL cycle fired.
@@ -89,7 +89,7 @@ is a later part says so, and that part is on signoff/pending.
      - pfets at L = 0.15 um in the periphery leak about 1 uA at ff 70 C.
      - High
      - Every pfet that is off in standby has L of 0.25 um or more. The ones at 0.15 um (precharge, equalize, amplifier precharge) are on in standby.
-     - standby bench at ff; the bitcell pull-up fault (listed)
+     - standby bench at ff. The planted bitcell pull-up fault raises standby only to 0.515 uA, under the limit, so it is not caught (listed)
    * - R16
      - Benches can miss what the rows name: a source on the amplifier inputs, a stale output latch, column stripes instead of a checkerboard, DL left low after a write.
      - High
@@ -98,7 +98,7 @@ is a later part says so, and that part is on signoff/pending.
    * - S1
      - Codes set at one supply and temperature leave more than 8 mV once the supply moves, and a bench that calibrates and measures at one point cannot see it.
      - High
-     - The offset bench keeps the codes, ramps the supply to the other end of its range after READY and searches again; trimmed_mv is the worse of the two. Temperature cannot move within one run, so the temperature half stays open with R13.
+     - The offset bench keeps the codes, ramps the supply to the other end of its range after READY and searches again; trimmed_mv is the worse of the two. The case holds: every amplifier is within 2.9 mV where it was calibrated, but the step moves by 15% (tt) to 56% (fs) between 1.62 and 1.98 V, and trimmed_mv reaches 13.42 mV. Temperature cannot move within one run, so the temperature half stays open with R13.
      - offset bench; crossings run for temperature (listed)
    * - S2
      - Input latches that reopen at clock fall while the wordline is still high let a write reach the next address.

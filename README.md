@@ -33,30 +33,33 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 ## Results
 
 Every figure below comes from the schematic netlists with estimated wire loads; no block is
-drawn or extracted yet, and there is no model yet. Each names the `signoff sim` run that
-made it (all on 2026-12-24, `--samples 0` unless a sample count is given), or the CI run
-of commit 0fc7e00 on a fresh clone (2026-12-25), read from its run folders while it ran.
+drawn or extracted yet, and there is no model yet. Each comes from the CI run of commit
+64d3644 on a fresh clone (`.ci/run`, 2026-12-25), read from the table and run folders
+that signoff leaves in `build/signoff/elvore/spec/`.
 
-| row | limit | figure | corners | run |
-|---|---|---|---|---|
-| function_tt, function | 0 bit errors | 0 of 768 bits read | tt, ss, ff, sf, fs | `macro --corner tt,ss,ff,sf,fs` |
-| access_time | <= 10 ns at ss, 0 and 70 C | 3.08 ns at ss 0 C, 3.06 ns at ss 70 C (2.09 ns at tt) | ss | CI run (below); `read --corner tt` |
-| read_energy | <= 6 pJ at tt | 5.93 pJ | tt | `read --corner tt` |
-| bitline differential at SAE (no row) | | 1803 mV (full swing) | tt | `read --corner tt` |
-| sa_offset_trimmed | <= 8 mV | missed: 11.25 mV at ss, 8.32 mV at ff, 6.69 mV at tt, worst of 20 samples (7.71 mV over 6 samples at sf; fs not reached) | tt, ss, ff, sf | CI run (below) |
-| sa_offset_untrimmed | reported | -14.7 to +17.8 mV over 2 samples | tt | `offset --corner tt --samples 2` |
-| trim_headroom | >= 1 LSB | 6 LSB, smallest of 20 samples (ss) | tt, ss, ff, sf | CI run (below) |
-| trim step (no row) | 3.2 to 4.5 mV aimed | 2.55 (ss), 4.05 (tt), 5.18 mV (ff) | ss, tt, ff | `offset --corner ss,tt,ff` |
-| read_snm | >= 100 mV | 155.5 mV, worst of 100 samples (sf) | all five | `snm --samples 100` at each corner |
-| write_trip | >= 300 mV | 502.4 mV, worst of 100 samples (fs) | all five | `wtrip --samples 100` at each corner |
-| retention_voltage (stretch) | <= 800 mV | 310.6 mV, worst of 20 samples (ss) | all five | `drv --samples 20` at each corner |
-| standby | <= 1 uA at ff | 0.022 uA | ff | `standby --corner ff` |
-| ctrl_bench | 0 failures | 0 | logic | `ctrl_tb` |
-| ctrl_reset | 0 unknown outputs | 0 | logic | `ctrl_reset` |
+| row | limit | figure | corners |
+|---|---|---|---|
+| function_tt, function | 0 bit errors | 0 of 768 bits read | tt, ss, ff, sf, fs |
+| access_time | <= 10 ns at ss, 0 and 70 C | 3.10 ns at 0 C, 3.06 ns at 70 C (2.09 ns at tt) | ss |
+| read_energy | <= 6 pJ at tt | 5.73 pJ | tt |
+| sa_offset_trimmed | <= 8 mV | missed: 13.42 mV (fs), 10.34 (ss), 8.94 (sf), 8.39 (ff), 4.52 (tt), worst of 20 samples | all five |
+| sa_offset_untrimmed | reported | -20.3 to +31.2 mV, 800 amplifiers | all five |
+| trim_headroom | >= 1 LSB | 6 LSB, smallest of 100 samples (fs) | all five |
+| read_snm | >= 100 mV | 155.5 mV, worst of 100 samples a corner (sf) | all five |
+| write_trip | >= 300 mV | 502.4 mV, worst of 100 samples a corner (fs) | all five |
+| retention_voltage (stretch) | <= 800 mV | 310.6 mV, worst of 20 samples a corner (ss) | all five |
+| standby | <= 1 uA at ff | 0.021 uA | ff |
+| ctrl_bench | 0 failures | 0 | logic |
+| ctrl_reset | 0 unknown outputs | 0 | logic |
+| bitline differential at SAE (no row) | | 1803 mV at tt, 1634 mV at ss 0 C, so full swing | tt, ss |
+| trim step (no row) | 3.2 to 4.5 mV aimed | 2.38 to 5.35 mV over 20 samples a corner, 2.64 (fs) to 5.19 mV (ff) on average | all five |
 
-The last line of `signoff run` is SIGNOFF OPEN while `signoff/pending` holds rows: the
-model, the controller's flow and leakage, the drawn slice and the offset rows over all
-samples and corners among them.
+After calibration every amplifier is within 2.9 mV at the supply where it calibrated. The
+offset bench then moves the supply to the other end of its range with the codes held, and
+there the trim step has grown by up to 56% (fs), so sa_offset_trimmed is missed. The last
+line of `signoff run` is SIGNOFF OPEN while `signoff/pending` holds rows: that one, the
+model, the controller's flow and leakage, the drawn slice, and a planted fault that the
+standby row does not catch.
 
 ## Pins
 
@@ -109,20 +112,21 @@ make sim BENCH=macro CORNER=tt
 make test
 ```
 
-`make build` compiles the controller for d_cosim and checks that the generated netlists
-and stimuli match their generator (`tools/gen_netlists.py`). `make signoff` runs
+`make build` compiles the controller for d_cosim and checks that the generated netlists,
+stimuli and offset testbench match their generators (`tools/gen_netlists.py` and
+`tools/gen_offset_bench.py`). `make signoff` runs
 `signoff run` on each configuration in `signoff/`, and `.ci/run` does all of this from a
 fresh clone.
 
 ## CI
 
-`.ci/run` installs its packages, builds, runs the tests and then `signoff run -j 6` (a
-whole-macro ngspice run takes 3.3 GB, so eight at once run out of the 24 GB here). The
-run of commit 0fc7e00 on 8 cores passed the build and the 84 tests and had, after 90
-minutes, finished the macro at all five corners, the read bench at ss and 66 of the 100
-offset samples; it had not ended when this was written, so its verdict line is not
-known. At that rate a whole run takes about 2 h 20 min, far past the 30 minutes aimed
-at, almost all of it in the offset bench (about 5 minutes a sample).
+`.ci/run` installs its packages, builds, runs the tests and then `make signoff`, which runs
+as many ngspice jobs at once as the cores and memory allow (a whole-macro run takes about
+3.3 GB, so six on this 24 GB machine). On 8 cores the run of commit 64d3644 took 62
+minutes, against the 30 aimed at: the macro bench takes 20 to 24 minutes a corner, and
+the 100 offset samples about 2 minutes each six at a time. It ended SIGNOFF FAIL, on the
+two items that this commit's pending list now covers (a stale controller_leakage row and
+the uncaught bitcell pull-up fault); every other failing item was on the list.
 
 ## Layout of the repository
 
@@ -133,6 +137,6 @@ at, almost all of it in the offset bench (about 5 minutes a sample).
 | rtl | calibration controller and its d_cosim wrapper |
 | benches | ngspice decks run by signoff, their generated stimuli, and development decks in dev/ |
 | elvore | measurement code and bench posts (Python) |
-| tools | bitcell sizing script, netlist generator |
+| tools | bitcell sizing script, netlist and offset testbench generators |
 | tests | pytest tests, controller benches, planted faults, and test inputs in cases/ |
 | doc | design review table and design failures |

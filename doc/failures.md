@@ -32,6 +32,8 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **The trim step still spreads 2x over the corners.** The switched-capacitance step follows the input pair's I/gm: 2.55 mV at ss, 4.05 mV at tt and 5.18 mV at ff in the offset bench, against a 1.5x aim. Not fixed yet.
 
+**Codes held at one supply miss at the other.** In the CI run of 64d3644 every amplifier was within 2.9 mV at the supply where it calibrated, but after the supply moved to the other end of its range the worst sample reached 13.42 mV at fs, 10.34 mV at ss and 8.39 mV at ff. A fit of the change in threshold against the held code gives a step that grows by 56% at fs and 54% at ss from 1.62 to 1.98 V, and shrinks by 22% at ff from 1.98 to 1.62 V. The raw offset is mostly the input pair's threshold mismatch and does not move with the supply, while any trim that works on the currents or capacitances of X and Y is referred to the input through I/gm, which follows VDD - Vt because every gate of the amplifier sits at a logic level and its inputs at VDD. Not fixed: a step that holds to the 8% that the second review asks needs a trim that works as a voltage at the inputs, or a bias that does not follow the supply.
+
 ## Offset bench
 
 **The offset bench took five minutes a sample.** A sample ran 46 cycles of 100 ns on 2329 transistors, and four fifths of the time went into evaluating them. Each amplifier carried its trim legs as 62 unit devices and its fixed load as 16, and the 40 kit OR gates that override the codes added 240 more. Fix: each leg and each load is now one multi-finger device of the same finger geometry, the override is a behavioural max() through 1 kOhm, the bench uses KLU, and the searches run at 25 MHz with the read timing kept and 33 bisection steps in place of 36. With mismatch off at tt, the old deck gave the same thresholds with either form of the amplifier, to 0.01 mV. A sample now takes 84 s alone (`offset --corner tt --samples 0`) and 20 samples take 8 min 9 s six at a time (`offset --corner tt -j 6`), still over the 60 s budget. Note that the kit draws one mismatch value per device and scales its narrow-width factor by the total width, so a multi-finger leg spreads about 1.5x less than the same fingers drawn apart.
