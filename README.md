@@ -34,8 +34,9 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 
 Every figure below comes from the schematic netlists with estimated wire loads; no block is
 drawn or extracted yet, and there is no model yet. Each comes from the CI run of commit
-64d3644 on a fresh clone (`.ci/run`, 2026-12-25), read from the table and run folders
-that signoff leaves in `build/signoff/elvore/spec/`.
+c2f41b7 on a fresh clone (`.ci/run`, 2026-12-25), read from the table and run folders
+that signoff leaves in `build/signoff/elvore/spec/`. The run of 64d3644, with the same
+circuits and benches, gave the same table.
 
 | row | limit | figure | corners |
 |---|---|---|---|
@@ -122,11 +123,10 @@ fresh clone.
 
 `.ci/run` installs its packages, builds, runs the tests and then `make signoff`, which runs
 as many ngspice jobs at once as the cores and memory allow (a whole-macro run takes about
-3.3 GB, so six on this 24 GB machine). On 8 cores the run of commit 64d3644 took 62
-minutes, against the 30 aimed at: the macro bench takes 20 to 24 minutes a corner, and
-the 100 offset samples about 2 minutes each six at a time. It ended SIGNOFF FAIL, on the
-two items that this commit's pending list now covers (a stale controller_leakage row and
-the uncaught bitcell pull-up fault); every other failing item was on the list.
+3.3 GB, so six on this 24 GB machine). On 8 cores the run of commit c2f41b7 took 62
+minutes and ended SIGNOFF OPEN, with every failing item on `signoff/pending`. That is
+twice the 30 minutes aimed at: the macro bench takes 20 to 24 minutes a corner, and the
+100 offset samples about 2 minutes each six at a time.
 
 ## Layout of the repository
 

@@ -22,6 +22,8 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **Butterflies with extra middle crossings.** At ss, and at sf with narrow pull-downs, both half-curves follow one line of slope -1 near the metastable point and cross three times there, so the first SNM post refused those butterflies. Fix: gaps under 1 mV count as touching, and the lobes are taken outside the outermost crossings. The result agrees with a brute-force square search to 0.6 mV at sf.
 
+**The planted pull-up fault was not caught.** The fault leaves both pull-ups of every cell at 0.15 um. It was planted on the belief that each off pull-up would then leak about 13 nA at ff and 70 C, scaled from 32 nA for a 1 um wide device, and so push the standby row over 1 uA. In the CI run of 64d3644 it raised standby only from 0.021 to 0.515 uA, about 2 nA a cell. An operating point of single devices at ff, 1.98 V and 70 C agrees: a 0.42/0.15 um pfet that is off leaks 1.96 nA, where a 1/0.15 um one leaks 31.9 nA, so the narrow device leaks seven times less per micron. The design keeps its 0.25 um pull-ups; the fault stays in as a listed miss.
+
 ## Sense amplifier
 
 **The output latch loaded the amplifier by its stored state.** The first NAND SR latch hung its gates on OUT and OUTB, so the previous read set which side carried more capacitance. The offset bench found the threshold at +25.5 mV after Q = 0 and -27.6 mV after Q = 1 (tt, code 0). Fix: OUT and OUTB each drive a small inverter, and a NOR SR latch follows; the threshold is -0.5 mV from either state.
@@ -32,7 +34,7 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **The trim step still spreads 2x over the corners.** The switched-capacitance step follows the input pair's I/gm: 2.55 mV at ss, 4.05 mV at tt and 5.18 mV at ff in the offset bench, against a 1.5x aim. Not fixed yet.
 
-**Codes held at one supply miss at the other.** In the CI run of 64d3644 every amplifier was within 2.9 mV at the supply where it calibrated, but after the supply moved to the other end of its range the worst sample reached 13.42 mV at fs, 10.34 mV at ss and 8.39 mV at ff. A fit of the change in threshold against the held code gives a step that grows by 56% at fs and 54% at ss from 1.62 to 1.98 V, and shrinks by 22% at ff from 1.98 to 1.62 V. The raw offset is mostly the input pair's threshold mismatch and does not move with the supply, while any trim that works on the currents or capacitances of X and Y is referred to the input through I/gm, which follows VDD - Vt because every gate of the amplifier sits at a logic level and its inputs at VDD. Not fixed: a step that holds to the 8% that the second review asks needs a trim that works as a voltage at the inputs, or a bias that does not follow the supply.
+**Codes held at one supply miss at the other.** In the CI run of 64d3644 (and again of c2f41b7) every amplifier was within 2.9 mV at the supply where it calibrated, but after the supply moved to the other end of its range the worst sample reached 13.42 mV at fs, 10.34 mV at ss and 8.39 mV at ff. A fit of the change in threshold against the held code gives a step that grows by 56% at fs and 54% at ss from 1.62 to 1.98 V, and shrinks by 22% at ff from 1.98 to 1.62 V. The raw offset is mostly the input pair's threshold mismatch and does not move with the supply, while any trim that works on the currents or capacitances of X and Y is referred to the input through I/gm, which follows VDD - Vt because every gate of the amplifier sits at a logic level and its inputs at VDD. Not fixed: a step that holds to the 8% that the second review asks needs a trim that works as a voltage at the inputs, or a bias that does not follow the supply.
 
 ## Offset bench
 
