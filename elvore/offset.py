@@ -13,6 +13,11 @@ FULL_SCALE = 15
 HELD, ZERO, BELOW, ABOVE, OTHER_SUPPLY = range(5)
 STEPS = {HELD: 6, ZERO: 7, BELOW: 7, ABOVE: 7, OTHER_SUPPLY: 6}
 
+# Bisection windows in fF of coupling onto one bitline, about 57 mV/fF at tt. The untrimmed
+# search spans +-1.2 fF, since the worst raw offset of the 584 amplifiers in the CI run of
+# 0fc7e00 was 30 mV.
+WINDOW = {HELD: 0.3, ZERO: 1.2, BELOW: 0.3, ABOVE: 0.3, OTHER_SUPPLY: 0.3}
+
 # A latch output between these fractions of the supply has not resolved
 UNRESOLVED = (0.2, 0.8)
 

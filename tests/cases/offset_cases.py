@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from elvore.offset import STEPS  # noqa: E402  (the bench's step counts)
+from elvore.offset import STEPS, WINDOW  # noqa: E402  (the bench's searches)
 
 HERE = Path(__file__).parent
 SUPPLY = 1.8
@@ -25,7 +25,7 @@ AMPLIFIERS = [
     (0, 9, 36.0, 2.1, 1.7, 4.1),
 ]
 
-SPANS = {search: (1.2 if search == 1 else 0.3, STEPS[search]) for search in range(5)}
+SPANS = {search: (WINDOW[search], STEPS[search]) for search in range(5)}
 
 
 def position(code, sign):
