@@ -1,6 +1,7 @@
 * Elvore macro: reset, calibrate, checkerboard, complement and distinct words at 10 MHz
-* KLU halves the transient time of the whole macro. The bench only counts bit errors on
-* full-swing reads, so it also takes a looser relative tolerance.
+* KLU halves the transient time of the whole macro. The bench only counts bit errors, so it
+* also takes a looser relative tolerance; the read bench gives the swing and the timing at
+* the default one.
 .options klu reltol=2e-3
 .include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/netlist/array.spice"

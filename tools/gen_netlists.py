@@ -13,6 +13,7 @@ ROWS = 16
 COLUMNS = 16
 BITS = 8
 TRIM_BITS = 5
+SLICE_PITCH_UM = 6  # estimate until the slice is drawn: two bitcell columns
 
 STANDBY_SETTLE_NS = 3000
 
@@ -104,6 +105,9 @@ def core():
     for row in range(ROWS):
         lines.append(f"xwl{row} PA{row % 4} PB{row // 4} WLEN WL{row} VDD VSS wldrv\n")
 
+    lines.append("\n* amplifier tail bias, on while enabled or calibrating\n")
+    lines.append("xbias CEN HALF VBN VDD VSS bias\n")
+
     lines.append("\n* bitcell array\n")
     lines.append(
         f"xarray {names('BL', COLUMNS)} {names('BLB', COLUMNS)} {names('WL', ROWS)} VDD VSS array\n"
@@ -115,15 +119,22 @@ def core():
         even, odd = 2 * b, 2 * b + 1
         trim = " ".join(f"TRIM{TRIM_BITS * b + k}" for k in reversed(range(TRIM_BITS)))
         lines.append(
-            f"xslice{b} BL{even} BLB{even} BL{odd} BLB{odd} PCH_N SEL0 SEL1 WE D{b}L SAE HALF "
-            f"{trim} Q{b} VDD VSS colslice\n"
+            f"xslice{b} BL{even} BLB{even} BL{odd} BLB{odd} PCH_N SEL0 SEL1 WE D{b}L SAE{b} HALF "
+            f"{trim} VBN Q{b} VDD VSS colslice\n"
         )
 
+    # SAE runs along the slices in metal 1, so the far amplifier has a node of its own
+    lines.append("\n* SAE route, one slice pitch a segment\n")
+    taps = ["SAE"] + [f"SAE{b}" for b in range(BITS)]
+    for b in range(BITS):
+        lines.append(f"rw_sae{b} {taps[b]} {taps[b + 1]} sky130_fd_pr__res_generic_m1 w=0.5 l={SLICE_PITCH_UM}\n")
+
     # estimated routing, scaled by the corner's wire_scale
-    loads = {"LCLK": 20, "WLEN": 15, "PCH_N": 25, "SAE": 25, "WE": 25, "SEL0": 25, "SEL1": 25}
+    loads = {"LCLK": 20, "WLEN": 15, "PCH_N": 25, "SAE": 5, "WE": 25, "SEL0": 25, "SEL1": 25, "VBN": 25}
     loads.update({f"PA{k}": 10 for k in range(4)})
     loads.update({f"PB{k}": 10 for k in range(4)})
     loads.update({f"D{b}L": 10 for b in range(BITS)})
+    loads.update({f"SAE{b}": 2.5 for b in range(BITS)})
     loads.update({f"A{i}L": 5 for i in range(5)})
     loads.update({name: 5 for name in ["CENL", "WENL", "CALL", "HALF"] + trims + outputs})
     lines.append("\n* estimated wire loads\n")
