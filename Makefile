@@ -25,6 +25,7 @@ check-generated:
 	$(PYTHON) tools/gen_netlists.py --out build/generated/netlist --benches build/generated/benches
 	$(PYTHON) tools/gen_offset_bench.py --out build/generated/offset
 	diff -q build/generated/offset/offset.sp benches/offset.sp || exit 1
+	diff -q build/generated/offset/offset_ctrl.spice benches/offset_ctrl.spice || exit 1
 	for file in build/generated/netlist/*.spice; do diff -q $$file netlist/$$(basename $$file) || exit 1; done
 	for file in build/generated/benches/*.spice; do diff -q $$file benches/$$(basename $$file) || exit 1; done
 

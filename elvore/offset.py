@@ -9,17 +9,39 @@ LOG = "run.log"
 AMPLIFIERS = 8
 FULL_SCALE = 15
 
-# Searches the testbench runs, by the number it prints, and their bisection steps
-HELD, ZERO, BELOW, ABOVE, OTHER_SUPPLY = range(5)
-STEPS = {HELD: 6, ZERO: 7, BELOW: 7, ABOVE: 7, OTHER_SUPPLY: 6}
+# Searches the testbench runs, by the number it prints
+HELD, ZERO, BELOW, ABOVE, OTHER_SUPPLY, FAR_PLUS, FAR_MINUS, NEAR_PLUS, NEAR_MINUS = range(9)
 
-# Bisection windows in fF of coupling onto one bitline, about 57 mV/fF at tt. The untrimmed
-# search spans +-1.2 fF, since the worst raw offset of the 584 amplifiers in the CI run of
-# 0fc7e00 was 30 mV.
-WINDOW = {HELD: 0.3, ZERO: 1.2, BELOW: 0.3, ABOVE: 0.3, OTHER_SUPPLY: 0.3}
+# Supplies: the corner's own, where the controller calibrates, the far end of the range
+# from it, and the near end (1.62 V at tt)
+CALIBRATION, FAR, NEAR = "calibration", "far", "near"
+
+# Order of the searches and the supply of each
+PHASES = [
+    (ZERO, CALIBRATION), (HELD, CALIBRATION),
+    (OTHER_SUPPLY, FAR), (FAR_PLUS, FAR), (FAR_MINUS, FAR),
+    (NEAR_PLUS, NEAR), (NEAR_MINUS, NEAR),
+    (BELOW, CALIBRATION), (ABOVE, CALIBRATION),
+]
+
+# The step is taken between codes -8 and +8 at both ends of the supply range
+SPAN_CODE = 8
+
+# Bisection steps, and half-widths in fF of PCH_N coupling onto one bitline around each
+# search's predicted threshold
+STEPS = {ZERO: 8, HELD: 7, OTHER_SUPPLY: 7, FAR_PLUS: 7, FAR_MINUS: 6, NEAR_PLUS: 7, NEAR_MINUS: 6, BELOW: 5, ABOVE: 5}
+WINDOW = {ZERO: 2.5, HELD: 1.0, OTHER_SUPPLY: 1.0, FAR_PLUS: 1.5, FAR_MINUS: 0.8, NEAR_PLUS: 1.2, NEAR_MINUS: 0.8,
+          BELOW: 0.4, ABOVE: 0.4}
+
+# step in fF, where the held code is too near zero to give one
+STEP_GUESS = 0.2
 
 # A latch output between these fractions of the supply has not resolved
 UNRESOLVED = (0.2, 0.8)
+
+# In a cycle that decided, one amplifier output falls below the lower fraction of the
+# supply and the other stays above the upper one
+DECIDED = (0.2, 0.8)
 
 
 class OffsetError(ValueError):
@@ -78,6 +100,17 @@ class Search:
     sign: int
     supply: float
     points: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    lines: tuple = None
+
+
+@dataclass
+class Cycle:
+    start: float
+    rise: float
+    fall: float
+    read: float
+    wordline: float
 
 
 @dataclass
@@ -86,7 +119,7 @@ class Run:
     supply: float = None
     codes: dict = field(default_factory=dict)
     searches: dict = field(default_factory=dict)
-    trim_sum: float = None
+    cycles: dict = field(default_factory=dict)
     done: bool = False
 
 
@@ -117,18 +150,25 @@ def read_log(path):
                 if sign not in (0, 1) or not 0 <= magnitude <= FULL_SCALE:
                     raise ValueError("code out of range")
                 run.codes[amplifier] = (sign, magnitude)
-            elif words[0] == "offset_record" and len(words) == 9:
+            elif words[0] == "offset_cycle" and len(words) == 8:
+                search, step = (int(float(word)) for word in words[1:3])
+                if (search, step) in run.cycles:
+                    raise ValueError("cycle repeated")
+                run.cycles[search, step] = Cycle(*(float(word) for word in words[3:]))
+            elif words[0] == "offset_lines" and len(words) == 9:
+                search, amplifier = (int(float(word)) for word in words[1:3])
+                run.searches.setdefault((search, amplifier), Search(None, None, None)).lines = tuple(
+                    float(word) for word in words[3:])
+            elif words[0] == "offset_record" and len(words) == 11:
                 search, amplifier, code, sign, step = (int(float(word)) for word in words[1:6])
-                differential, output, supply = (float(word) for word in words[6:])
-                key = (search, amplifier)
-                if key not in run.searches:
-                    run.searches[key] = Search(code, sign, supply)
-                entry = run.searches[key]
-                if (entry.code, entry.sign) != (code, sign) or step != len(entry.points):
+                differential, output, supply, low, low_bar = (float(word) for word in words[6:])
+                entry = run.searches.setdefault((search, amplifier), Search(None, None, None))
+                if not entry.points:
+                    entry.code, entry.sign, entry.supply = code, sign, supply
+                if (entry.code, entry.sign, entry.supply) != (code, sign, supply) or step != len(entry.points):
                     raise ValueError("record out of order")
                 entry.points.append((differential, output))
-            elif words[0] == "offset_trim_check" and len(words) == 2:
-                run.trim_sum = float(words[1])
+                entry.outputs.append((low, low_bar))
             elif words[0] == "offset_done" and len(words) == 1:
                 run.done = True
             else:
@@ -136,6 +176,52 @@ def read_log(path):
         except ValueError as error:
             raise OffsetError(f"{path}:{number}: {error}: {line.strip()}") from None
     return run
+
+
+def level(value, supply, what):
+    if UNRESOLVED[0] * supply < value < UNRESOLVED[1] * supply:
+        raise OffsetError(f"{what} at {value:.3g} V has not resolved")
+    return value > 0.5 * supply
+
+
+def check_cycles(run, search, supply):
+    """Each cycle fired SAE once, SAE fell before Q was read, and the wordlines stayed off."""
+    for step in range(STEPS[search]):
+        cycle = run.cycles.get((search, step))
+        if cycle is None:
+            raise OffsetError(f"search {search}: no timing for cycle {step}")
+        if not cycle.start < cycle.rise < cycle.fall < cycle.read:
+            raise OffsetError(f"search {search}, cycle {step}: SAE did not rise and fall before Q was read")
+        if cycle.wordline > 0.1 * supply:
+            raise OffsetError(f"search {search}, cycle {step}: WLEN rose to {cycle.wordline:.3g} V in a calibration cycle")
+
+
+def check_decisions(entry, search, amplifier):
+    """In every cycle the amplifier itself decided, and Q took that decision.
+
+    Q is held by the output latch, so a cycle whose amplifier never resolved leaves the last
+    decision on Q; such a cycle must not count as a decision.
+    """
+    for step, ((_, output), (low, low_bar)) in enumerate(zip(entry.points, entry.outputs)):
+        where = f"search {search} of amplifier {amplifier}, cycle {step}"
+        split = sorted((low, low_bar))
+        if not (split[0] < DECIDED[0] * entry.supply and split[1] > DECIDED[1] * entry.supply):
+            raise OffsetError(f"{where}: the amplifier did not decide (outputs fell to {low:.3g} and {low_bar:.3g} V)")
+        if (output > 0.5 * entry.supply) != (low_bar < low):
+            raise OffsetError(f"{where}: Q does not follow the amplifier's decision")
+
+
+def check_lines(entry, search, amplifier):
+    """The trim lines and HALF carry the code and half leg that the search asked for."""
+    if entry.lines is None:
+        raise OffsetError(f"search {search} of amplifier {amplifier}: no trim line levels")
+    what = f"search {search} of amplifier {amplifier}: trim line"
+    sign, *magnitude, half = (level(value, entry.supply, what) for value in entry.lines)
+    magnitude = sum(8 >> index for index, bit in enumerate(magnitude) if bit)
+    if (int(sign), signed_code(sign, magnitude)) != (entry.sign, entry.code):
+        raise OffsetError(f"{what}s carry {signed_code(sign, magnitude)} (sign {int(sign)}) for code {entry.code}")
+    if half != (search != ZERO):
+        raise OffsetError(f"search {search} of amplifier {amplifier}: the half leg is {'on' if half else 'off'}")
 
 
 def figures(run):
@@ -146,56 +232,76 @@ def figures(run):
         raise OffsetError(f"READY is {run.ready:.3g} V after calibration")
     if not run.done:
         raise OffsetError("the searches did not finish")
-    if run.trim_sum is None or run.trim_sum > 0.1 * run.supply:
-        raise OffsetError("the controller's trim lines were not all low during the searches")
     if sorted(run.codes) != list(range(AMPLIFIERS)):
         raise OffsetError(f"codes for amplifiers {sorted(run.codes)}")
 
     offsets = {}
-    for search in (HELD, ZERO, BELOW, ABOVE, OTHER_SUPPLY):
+    for search, _ in PHASES:
         for amplifier in range(AMPLIFIERS):
             entry = run.searches.get((search, amplifier))
             if entry is None or len(entry.points) != STEPS[search]:
                 raise OffsetError(f"search {search} of amplifier {amplifier} is missing or short")
+            check_lines(entry, search, amplifier)
+            check_decisions(entry, search, amplifier)
             try:
                 offsets[search, amplifier] = threshold(entry.points, entry.supply)
             except OffsetError as error:
                 raise OffsetError(f"search {search} of amplifier {amplifier}: {error}") from None
+        check_cycles(run, search, run.searches[search, 0].supply)
 
-    raw, trimmed, headroom, steps, details = [], [], [], [], []
+    # which of the two ends is the low one
+    low, high = sorted(((FAR_MINUS, FAR_PLUS), (NEAR_MINUS, NEAR_PLUS)), key=lambda pair: run.searches[pair[0], 0].supply)
+    if not run.searches[low[0], 0].supply < run.searches[high[0], 0].supply:
+        raise OffsetError("the step was taken at one supply only")
+
+    def step(pair, amplifier):
+        minus, plus = (run.searches[search, amplifier] for search in pair)
+        span = position(plus) - position(minus)
+        if span <= 0:
+            raise OffsetError(f"amplifier {amplifier}: codes {minus.code} and {plus.code} for the step")
+        value = (offsets[pair[1], amplifier] - offsets[pair[0], amplifier]) / span
+        if value <= 0:
+            raise OffsetError(f"amplifier {amplifier}: the trim step has the wrong sign ({value * 1e3:.3f} mV)")
+        return value
+
+    raw, trimmed, headroom, steps, held_steps, drifts, details = [], [], [], [], [], [], []
     for amplifier in range(AMPLIFIERS):
         sign, magnitude = run.codes[amplifier]
         held = signed_code(sign, magnitude)
-        if run.searches[HELD, amplifier].code != held:
-            raise OffsetError(f"amplifier {amplifier} was searched at another code than it holds")
+        for search in (HELD, OTHER_SUPPLY):
+            if (run.searches[search, amplifier].code, run.searches[search, amplifier].sign) != (held, sign):
+                raise OffsetError(f"amplifier {amplifier} was searched at another code than it holds")
         below, above = run.searches[BELOW, amplifier].code, run.searches[ABOVE, amplifier].code
         if above <= below:
             raise OffsetError(f"amplifier {amplifier}: codes {below} and {above} around the held one")
-        # the half leg sits on the sign's side, so it moves by one step where the sign changes
-        span = position(run.searches[ABOVE, amplifier]) - position(run.searches[BELOW, amplifier])
-        step = (offsets[ABOVE, amplifier] - offsets[BELOW, amplifier]) / span
-        if step <= 0:
-            raise OffsetError(f"amplifier {amplifier}: the trim step has the wrong sign ({step * 1e3:.3f} mV)")
+        local = step((BELOW, ABOVE), amplifier)
+        step_low, step_high = step(low, amplifier), step(high, amplifier)
 
         static = min(((below, BELOW), (held, HELD), (above, ABOVE)), key=lambda pair: abs(offsets[pair[1], amplifier]))[0]
         raw.append(offsets[ZERO, amplifier])
         trimmed.append(max(abs(offsets[HELD, amplifier]), abs(offsets[OTHER_SUPPLY, amplifier])))
         headroom.append(FULL_SCALE - magnitude)
-        steps.append(step)
+        steps += [step_low, step_high]
+        held_steps.append(local)
+        drifts.append(abs(step_high / step_low - 1))
         details += [
             (f"sar_code_{amplifier}", held),
             (f"static_code_{amplifier}", static),
             (f"held_mv_{amplifier}", offsets[HELD, amplifier] * 1e3),
             (f"other_supply_mv_{amplifier}", offsets[OTHER_SUPPLY, amplifier] * 1e3),
-            (f"lsb_mv_{amplifier}", step * 1e3),
+            (f"lsb_mv_{amplifier}", local * 1e3),
+            (f"lsb_low_mv_{amplifier}", step_low * 1e3),
+            (f"lsb_high_mv_{amplifier}", step_high * 1e3),
         ]
 
     rows = [("raw_mv", value * 1e3) for value in raw]
     rows += [
         ("trimmed_mv", worst_magnitude(trimmed) * 1e3),
         ("trim_headroom_lsb", min(headroom)),
+        ("lsb_mv", sum(held_steps) / len(held_steps) * 1e3),
         ("lsb_min_mv", min(steps) * 1e3),
         ("lsb_max_mv", max(steps) * 1e3),
+        ("lsb_drift_pct", max(drifts) * 100),
         ("other_supply_v", run.searches[OTHER_SUPPLY, 0].supply),
     ]
     return rows + details

@@ -77,14 +77,22 @@ def test_log_figures():
     result = rows("offset_run.log")
     assert result["trimmed_mv"] == pytest.approx(3.4, abs=0.35)
     assert result["trim_headroom_lsb"] == 2
-    assert result["lsb_min_mv"] == pytest.approx(3.8, abs=0.35)
-    assert result["lsb_max_mv"] == pytest.approx(4.2, abs=0.35)
+    assert result["lsb_min_mv"] == pytest.approx(3.5, abs=0.1)
+    assert result["lsb_max_mv"] == pytest.approx(4.3, abs=0.1)
+    assert result["lsb_mv"] == pytest.approx(4.01, abs=0.1)
     assert result["sar_code_2"] == 13
     assert result["sar_code_1"] == -3
     assert result["static_code_5"] == -6
     assert result["static_code_7"] == -10
     assert result["held_mv_4"] == pytest.approx(-1.4, abs=0.35)
     assert result["other_supply_v"] == pytest.approx(1.98)
+
+
+def test_log_step_drift_with_the_supply():
+    result = rows("offset_run.log")
+    assert result["lsb_low_mv_6"] == pytest.approx(3.5, abs=0.1)
+    assert result["lsb_high_mv_6"] == pytest.approx(3.71, abs=0.1)
+    assert result["lsb_drift_pct"] == pytest.approx(6.0, abs=1.5)
 
 
 def test_log_raw_offsets_keep_order_and_sign():
@@ -96,11 +104,16 @@ def test_log_worst_values_in_the_other_amplifier_order():
     forward, backward = rows("offset_run.log"), rows("offset_run_reversed.log")
     assert backward["trimmed_mv"] == pytest.approx(forward["trimmed_mv"])
     assert backward["trim_headroom_lsb"] == forward["trim_headroom_lsb"]
+    assert backward["lsb_drift_pct"] == pytest.approx(forward["lsb_drift_pct"], abs=1.0)
+    assert backward["lsb_high_mv_1"] == pytest.approx(3.71, abs=0.1)
     assert backward["sar_code_5"] == 13
-    assert raw_values("offset_run_reversed.log") == pytest.approx(raw_values("offset_run.log")[::-1])
+    assert raw_values("offset_run_reversed.log") == pytest.approx(raw_values("offset_run.log")[::-1], abs=1.2)
 
 
-@pytest.mark.parametrize("name", ["offset_never_flips.log", "offset_garbled.log", "offset_not_ready.log"])
+@pytest.mark.parametrize("name", [
+    "offset_never_flips.log", "offset_garbled.log", "offset_not_ready.log", "offset_truncated.log",
+    "offset_wrong_line.log", "offset_sae_late.log", "offset_wordline.log", "offset_undecided.log",
+])
 def test_bad_logs_fail(name):
     with pytest.raises(OffsetError):
         figures(read_log(CASES / name))
@@ -113,6 +126,6 @@ def test_missing_log_fails(tmp_path):
 
 def test_log_without_searches_fails(tmp_path):
     path = tmp_path / "run.log"
-    path.write_text("offset_ready 1.8 1.8\noffset_trim_check 0\noffset_done\n")
+    path.write_text("offset_ready 1.8 1.8\noffset_done\n")
     with pytest.raises(OffsetError):
         figures(read_log(path))

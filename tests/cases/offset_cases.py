@@ -5,27 +5,32 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from elvore.offset import STEPS, WINDOW  # noqa: E402  (the bench's searches)
+from elvore.offset import (  # noqa: E402  (the bench's searches)
+    ABOVE, BELOW, FAR_MINUS, FAR_PLUS, HELD, NEAR_MINUS, NEAR_PLUS, OTHER_SUPPLY, PHASES, SPAN_CODE, STEPS,
+    WINDOW, ZERO,
+)
 
 HERE = Path(__file__).parent
 SUPPLY = 1.8
-VOLTS_PER_FF = 0.07
+FAR_SUPPLY = 1.98
+NEAR_SUPPLY = 1.62
+VOLTS_PER_FF = 0.034
+PERIOD = 20e-9
 
-# Per amplifier: code sign, magnitude, and thresholds in mV (code zero, held, other supply)
-# together with the trim step. Amplifier 5 has the worst trimmed offset (at the other supply
-# end) and amplifier 2 the code nearest full scale.
+# Per amplifier: code sign and magnitude, thresholds in mV at code zero, at the held code and
+# at the held code after the supply has moved, and the trim step in mV at 1.8, 1.62 and
+# 1.98 V. Amplifier 5 has the worst trimmed offset (at the other supply end), amplifier 2
+# the code nearest full scale, and amplifier 6 the largest step drift (+6.0%).
 AMPLIFIERS = [
-    (1, 4, -16.0, 1.2, -1.5, 4.0),
-    (0, 3, 12.5, -0.8, 1.1, 4.1),
-    (1, 13, -52.0, 1.9, 2.2, 4.0),
-    (0, 0, 1.0, 0.9, 1.3, 3.9),
-    (1, 7, -28.0, -1.4, -0.6, 4.2),
-    (0, 6, 24.0, 1.6, -3.4, 4.0),
-    (1, 1, -4.5, -0.3, 0.2, 3.8),
-    (0, 9, 36.0, 2.1, 1.7, 4.1),
+    (1, 4, -16.0, 1.2, -1.5, 4.0, 3.9, 4.05),
+    (0, 3, 12.5, -0.8, 1.1, 4.1, 4.0, 4.2),
+    (1, 13, -52.0, 1.9, 2.2, 4.0, 3.95, 4.1),
+    (0, 0, 1.0, 0.9, 1.3, 3.9, 3.8, 3.95),
+    (1, 7, -28.0, -1.4, -0.6, 4.2, 4.1, 4.3),
+    (0, 6, 24.0, 1.6, -3.4, 4.0, 4.0, 4.1),
+    (1, 1, -4.5, -0.3, 0.2, 3.8, 3.5, 3.71),
+    (0, 9, 36.0, 2.1, 1.7, 4.1, 4.0, 3.9),
 ]
-
-SPANS = {search: (WINDOW[search], STEPS[search]) for search in range(5)}
 
 
 def position(code, sign):
@@ -33,56 +38,102 @@ def position(code, sign):
     return code + (0.5 if sign else -0.5)
 
 
-def records(search, amplifier, code, sign, offset_mv, supply, flips=True):
-    half, steps = SPANS[search]
-    low, high = -half, half
-    lines = []
+def neighbour(code, sign, offset):
+    other = code + offset
+    return other, (1 if other > 0 else (sign if other == 0 else 0))
+
+
+def truth(search, amplifier):
+    """Code, sign, supply and threshold in mV of one search of one amplifier."""
+    sign, magnitude, raw, held, other, step, step_low, step_high = amplifier
+    code = magnitude if sign else -magnitude
+    here = position(code, sign)
+    if search == ZERO:
+        return 0, 0, SUPPLY, raw
+    if search == HELD:
+        return code, sign, SUPPLY, held
+    if search == OTHER_SUPPLY:
+        return code, sign, FAR_SUPPLY, other
+    if search in (BELOW, ABOVE):
+        trial, trial_sign = neighbour(code, sign, -1 if search == BELOW else 1)
+        return trial, trial_sign, SUPPLY, held + (position(trial, trial_sign) - here) * step
+    trial, trial_sign = (SPAN_CODE, 1) if search in (FAR_PLUS, NEAR_PLUS) else (-SPAN_CODE, 0)
+    if search in (FAR_PLUS, FAR_MINUS):
+        return trial, trial_sign, FAR_SUPPLY, other + (position(trial, trial_sign) - here) * step_high
+    return trial, trial_sign, NEAR_SUPPLY, held + (position(trial, trial_sign) - here) * step_low
+
+
+def lines(code, sign, supply, half):
+    magnitude = abs(code)
+    levels = [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)] + [half]
+    return " ".join(f"{level * supply:.6e}" for level in levels)
+
+
+def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undecided=False):
+    half, steps = WINDOW[search] * VOLTS_PER_FF, STEPS[search]
+    centre = offset_mv * 1e-3 + 0.3 * half
+    low, high = centre - half, centre + half
+    out = []
     for step in range(steps):
         middle = 0.5 * (low + high)
-        differential = middle * VOLTS_PER_FF
-        one = differential > offset_mv * 1e-3 if flips else True
+        one = middle > offset_mv * 1e-3 if flips else True
         output = supply if one else 2e-9
-        lines.append(f"offset_record {search} {amplifier} {code} {sign} {step} {differential:.6e} {output:.6e} {supply}")
+        dip, dip_bar = (supply, 0.01) if one else (0.01, supply)
+        if undecided and step == 3:
+            dip, dip_bar = 1.75, 1.74
+        out.append(f"offset_record {search} {amplifier} {code} {sign} {step} {middle:.6e} {output:.6e} {supply} "
+                   f"{dip:.6e} {dip_bar:.6e}")
         if one:
             high = middle
         else:
             low = middle
-    return lines
+    return out
 
 
-def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False):
-    lines = ["Circuit: elvore offset testbench", f"offset_ready {ready:.6e} {SUPPLY}"]
-    for amplifier, (sign, magnitude, *_rest) in enumerate(amplifiers):
-        lines.append(f"offset_code {amplifier} {sign} {magnitude}")
-    lines.append("offset_trim_check 2.1e-08")
-    for search in range(5):
-        for amplifier, (sign, magnitude, raw, held, other, step) in enumerate(amplifiers):
-            code = magnitude if sign else -magnitude
-            if search == 0:
-                entry = (code, sign, held, SUPPLY)
-            elif search == 1:
-                entry = (0, 0, raw, SUPPLY)
-            elif search in (2, 3):
-                other_code = code - 1 if search == 2 else code + 1
-                other_sign = 1 if other_code > 0 else (sign if other_code == 0 else 0)
-                shift = position(other_code, other_sign) - position(code, sign)
-                entry = (other_code, other_sign, held + shift * step, SUPPLY)
-            else:
-                entry = (code, sign, other, 1.98)
-            flips = never_flips != (search, amplifier)
-            lines += records(search, amplifier, *entry, flips=flips)
-    lines.append("offset_done")
+def cycles(search, start, supply, late=False, wordline=False):
+    out = []
+    for step in range(STEPS[search]):
+        begin = start + step * PERIOD
+        fall = begin + (16e-9 if late and step == 1 else 11.8e-9)
+        level = 0.9 * supply if wordline and step == 2 else 4e-4
+        out.append(f"offset_cycle {search} {step} {begin:.6e} {begin + 1.7e-9:.6e} {fall:.6e} {begin + 15.5e-9:.6e} {level:.6e}")
+    return out
+
+
+def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False, wrong_line=None, late=False, wordline=False,
+        undecided=None):
+    out = ["Circuit: elvore offset testbench", f"offset_ready {ready:.6e} {SUPPLY}"]
+    for index, (sign, magnitude, *_rest) in enumerate(amplifiers):
+        out.append(f"offset_code {index} {sign} {magnitude}")
+    start = 900e-9
+    for search, _ in PHASES:
+        entries = [truth(search, amplifier) for amplifier in amplifiers]
+        out += cycles(search, start, entries[0][2], late=late and search == HELD, wordline=wordline and search == ZERO)
+        for index, (code, sign, supply, _) in enumerate(entries):
+            shown = code + 1 if wrong_line == (search, index) else code
+            out.append(f"offset_lines {search} {index} {lines(shown, sign, supply, int(search != ZERO))}")
+        for index, (code, sign, supply, offset) in enumerate(entries):
+            out += records(search, index, code, sign, supply, offset, flips=never_flips != (search, index),
+                           undecided=undecided == (search, index))
+        start += STEPS[search] * PERIOD + 20e-9
+    out.append("offset_done")
     if garble:
-        lines[len(lines) // 2] = lines[len(lines) // 2][:40]
-    return "\n".join(lines) + "\n"
+        out[len(out) // 2] = out[len(out) // 2][:40]
+    return "\n".join(out) + "\n"
 
 
 def main():
     (HERE / "offset_run.log").write_text(log(AMPLIFIERS))
     (HERE / "offset_run_reversed.log").write_text(log(AMPLIFIERS[::-1]))
-    (HERE / "offset_never_flips.log").write_text(log(AMPLIFIERS, never_flips=(0, 3)))
+    (HERE / "offset_never_flips.log").write_text(log(AMPLIFIERS, never_flips=(HELD, 3)))
     (HERE / "offset_garbled.log").write_text(log(AMPLIFIERS, garble=True))
     (HERE / "offset_not_ready.log").write_text(log(AMPLIFIERS, ready=0.2))
+    (HERE / "offset_wrong_line.log").write_text(log(AMPLIFIERS, wrong_line=(NEAR_PLUS, 4)))
+    (HERE / "offset_sae_late.log").write_text(log(AMPLIFIERS, late=True))
+    (HERE / "offset_wordline.log").write_text(log(AMPLIFIERS, wordline=True))
+    (HERE / "offset_undecided.log").write_text(log(AMPLIFIERS, undecided=(BELOW, 6)))
+    full = log(AMPLIFIERS).splitlines(keepends=True)
+    (HERE / "offset_truncated.log").write_text("".join(full[: len(full) * 3 // 5]))
 
 
 if __name__ == "__main__":
