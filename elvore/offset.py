@@ -10,7 +10,7 @@ AMPLIFIERS = 8
 FULL_SCALE = 15
 
 # Searches the testbench runs, by the number it prints
-HELD, ZERO, BELOW, ABOVE, OTHER_SUPPLY, FAR_PLUS, FAR_MINUS, NEAR_PLUS, NEAR_MINUS = range(9)
+HELD, ZERO, BELOW, ABOVE, OTHER_SUPPLY, FAR_PLUS, FAR_MINUS, NEAR_PLUS, NEAR_MINUS, NEAR_HELD = range(10)
 
 # Supplies: the corner's own, where the controller calibrates, the far end of the range
 # from it, and the near end (1.62 V at tt)
@@ -20,7 +20,7 @@ CALIBRATION, FAR, NEAR = "calibration", "far", "near"
 PHASES = [
     (ZERO, CALIBRATION), (HELD, CALIBRATION),
     (OTHER_SUPPLY, FAR), (FAR_PLUS, FAR), (FAR_MINUS, FAR),
-    (NEAR_PLUS, NEAR), (NEAR_MINUS, NEAR),
+    (NEAR_HELD, NEAR), (NEAR_PLUS, NEAR), (NEAR_MINUS, NEAR),
     (BELOW, CALIBRATION), (ABOVE, CALIBRATION),
 ]
 
@@ -29,8 +29,9 @@ SPAN_CODE = 8
 
 # Bisection steps, and half-widths in fF of PCH_N coupling onto one bitline around each
 # search's predicted threshold
-STEPS = {ZERO: 8, HELD: 7, OTHER_SUPPLY: 7, FAR_PLUS: 7, FAR_MINUS: 6, NEAR_PLUS: 7, NEAR_MINUS: 6, BELOW: 5, ABOVE: 5}
-WINDOW = {ZERO: 2.5, HELD: 1.0, OTHER_SUPPLY: 1.0, FAR_PLUS: 1.5, FAR_MINUS: 0.8, NEAR_PLUS: 1.2, NEAR_MINUS: 0.8,
+STEPS = {ZERO: 8, HELD: 7, OTHER_SUPPLY: 7, FAR_PLUS: 7, FAR_MINUS: 6, NEAR_HELD: 7, NEAR_PLUS: 7, NEAR_MINUS: 6,
+         BELOW: 5, ABOVE: 5}
+WINDOW = {ZERO: 2.5, HELD: 1.0, OTHER_SUPPLY: 1.0, NEAR_HELD: 1.0, FAR_PLUS: 1.5, FAR_MINUS: 0.8, NEAR_PLUS: 1.2, NEAR_MINUS: 0.8,
           BELOW: 0.4, ABOVE: 0.4}
 
 # step in fF, where the held code is too near zero to give one
@@ -39,9 +40,8 @@ STEP_GUESS = 0.2
 # A latch output between these fractions of the supply has not resolved
 UNRESOLVED = (0.2, 0.8)
 
-# In a cycle that decided, one amplifier output falls below the lower fraction of the
-# supply and the other stays above the upper one
-DECIDED = (0.2, 0.8)
+# An amplifier has decided once its outputs lie this fraction of the supply apart
+DECIDED = 0.6
 
 
 class OffsetError(ValueError):
@@ -161,14 +161,14 @@ def read_log(path):
                     float(word) for word in words[3:])
             elif words[0] == "offset_record" and len(words) == 11:
                 search, amplifier, code, sign, step = (int(float(word)) for word in words[1:6])
-                differential, output, supply, low, low_bar = (float(word) for word in words[6:])
+                differential, output, supply, out, out_bar = (float(word) for word in words[6:])
                 entry = run.searches.setdefault((search, amplifier), Search(None, None, None))
                 if not entry.points:
                     entry.code, entry.sign, entry.supply = code, sign, supply
                 if (entry.code, entry.sign, entry.supply) != (code, sign, supply) or step != len(entry.points):
                     raise ValueError("record out of order")
                 entry.points.append((differential, output))
-                entry.outputs.append((low, low_bar))
+                entry.outputs.append((out, out_bar))
             elif words[0] == "offset_done" and len(words) == 1:
                 run.done = True
             else:
@@ -197,17 +197,16 @@ def check_cycles(run, search, supply):
 
 
 def check_decisions(entry, search, amplifier):
-    """In every cycle the amplifier itself decided, and Q took that decision.
+    """In every cycle the amplifier decided before SAE fell, and Q took that decision.
 
     Q is held by the output latch, so a cycle whose amplifier never resolved leaves the last
     decision on Q; such a cycle must not count as a decision.
     """
-    for step, ((_, output), (low, low_bar)) in enumerate(zip(entry.points, entry.outputs)):
+    for step, ((_, output), (out, out_bar)) in enumerate(zip(entry.points, entry.outputs)):
         where = f"search {search} of amplifier {amplifier}, cycle {step}"
-        split = sorted((low, low_bar))
-        if not (split[0] < DECIDED[0] * entry.supply and split[1] > DECIDED[1] * entry.supply):
-            raise OffsetError(f"{where}: the amplifier did not decide (outputs fell to {low:.3g} and {low_bar:.3g} V)")
-        if (output > 0.5 * entry.supply) != (low_bar < low):
+        if abs(out - out_bar) < DECIDED * entry.supply:
+            raise OffsetError(f"{where}: the amplifier did not decide (outputs at {out:.3g} and {out_bar:.3g} V as SAE fell)")
+        if (output > 0.5 * entry.supply) != (out_bar < out):
             raise OffsetError(f"{where}: Q does not follow the amplifier's decision")
 
 
@@ -268,7 +267,7 @@ def figures(run):
     for amplifier in range(AMPLIFIERS):
         sign, magnitude = run.codes[amplifier]
         held = signed_code(sign, magnitude)
-        for search in (HELD, OTHER_SUPPLY):
+        for search in (HELD, OTHER_SUPPLY, NEAR_HELD):
             if (run.searches[search, amplifier].code, run.searches[search, amplifier].sign) != (held, sign):
                 raise OffsetError(f"amplifier {amplifier} was searched at another code than it holds")
         below, above = run.searches[BELOW, amplifier].code, run.searches[ABOVE, amplifier].code
@@ -279,7 +278,7 @@ def figures(run):
 
         static = min(((below, BELOW), (held, HELD), (above, ABOVE)), key=lambda pair: abs(offsets[pair[1], amplifier]))[0]
         raw.append(offsets[ZERO, amplifier])
-        trimmed.append(max(abs(offsets[HELD, amplifier]), abs(offsets[OTHER_SUPPLY, amplifier])))
+        trimmed.append(max(abs(offsets[search, amplifier]) for search in (HELD, OTHER_SUPPLY, NEAR_HELD)))
         headroom.append(FULL_SCALE - magnitude)
         steps += [step_low, step_high]
         held_steps.append(local)
@@ -289,6 +288,7 @@ def figures(run):
             (f"static_code_{amplifier}", static),
             (f"held_mv_{amplifier}", offsets[HELD, amplifier] * 1e3),
             (f"other_supply_mv_{amplifier}", offsets[OTHER_SUPPLY, amplifier] * 1e3),
+            (f"near_supply_mv_{amplifier}", offsets[NEAR_HELD, amplifier] * 1e3),
             (f"lsb_mv_{amplifier}", local * 1e3),
             (f"lsb_low_mv_{amplifier}", step_low * 1e3),
             (f"lsb_high_mv_{amplifier}", step_high * 1e3),
@@ -303,6 +303,7 @@ def figures(run):
         ("lsb_max_mv", max(steps) * 1e3),
         ("lsb_drift_pct", max(drifts) * 100),
         ("other_supply_v", run.searches[OTHER_SUPPLY, 0].supply),
+        ("near_supply_v", run.searches[NEAR_HELD, 0].supply),
     ]
     return rows + details
 

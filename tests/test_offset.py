@@ -86,6 +86,8 @@ def test_log_figures():
     assert result["static_code_7"] == -10
     assert result["held_mv_4"] == pytest.approx(-1.4, abs=0.35)
     assert result["other_supply_v"] == pytest.approx(1.98)
+    assert result["near_supply_v"] == pytest.approx(1.62)
+    assert result["near_supply_mv_5"] == pytest.approx(2.9, abs=0.35)
 
 
 def test_log_step_drift_with_the_supply():

@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gen_netlists  # noqa: E402
 from elvore.offset import (  # noqa: E402
     ABOVE, BELOW, CALIBRATION, FAR, FAR_MINUS, FAR_PLUS, FULL_SCALE, HELD, NEAR, NEAR_MINUS,
-    NEAR_PLUS, OTHER_SUPPLY, PHASES, SPAN_CODE, STEP_GUESS, STEPS, WINDOW, ZERO,
+    NEAR_HELD, NEAR_PLUS, OTHER_SUPPLY, PHASES, SPAN_CODE, STEP_GUESS, STEPS, WINDOW, ZERO,
 )
 
 AMPLIFIERS = 8
@@ -248,7 +248,7 @@ def prologue(search):
     """Code, sign, half leg and window centre of each amplifier for one search."""
     out = []
     for a in range(AMPLIFIERS):
-        if search in (HELD, OTHER_SUPPLY):
+        if search in (HELD, OTHER_SUPPLY, NEAR_HELD):
             code, sign = f"ch{a}", f"sg{a}"
         elif search == ZERO:
             code, sign = "0", "0"
@@ -265,7 +265,7 @@ def prologue(search):
         plus = SPAN_CODE + 0.5
         if search in (HELD, ZERO):
             centre = "0"
-        elif search == OTHER_SUPPLY:
+        elif search in (OTHER_SUPPLY, NEAR_HELD):
             centre = f"th{HELD}_{a}"
         elif search == FAR_PLUS:
             out.append(guess(a))
@@ -389,6 +389,12 @@ def control():
         "    meas tran tdown when v(sae)=$&vs/2 fall=1 from=$&tcycle to=$&tread\n",
         "    meas tran wlmax max v(wlen) from=$&tcycle to=$&tread\n",
         "    echo offset_cycle $&cf $&n $&tcycle $&tup $&tdown $&tread $&wlmax\n",
+        "\n",
+        "    * amplifier outputs just before SAE falls, or at the read where it never fell\n",
+        "    let tend = tread\n",
+        "    if tdown gt 0\n",
+        "      let tend = tdown - 50e-12\n",
+        "    end\n",
         "    if n eq 0\n",
     ]
     for a in range(AMPLIFIERS):
@@ -402,9 +408,9 @@ def control():
         "    let dvv = v(xs{a}.dl) - v(xs{a}.dlb)\n"
         "    meas tran dv{a} find dvv at=$&tup\n"
         "    meas tran qv{a} find v(q{a}) at=$&tread\n"
-        "    meas tran ol{a} min v(xs{a}.out) from=$&tcycle to=$&tread\n"
-        "    meas tran obl{a} min v(xs{a}.outb) from=$&tcycle to=$&tread\n"
-        "    echo offset_record $&cf {a} $&c{a} $&s{a} $&n $&dv{a} $&qv{a} $&vs $&ol{a} $&obl{a}\n"
+        "    meas tran ov{a} find v(xs{a}.out) at=$&tend\n"
+        "    meas tran obv{a} find v(xs{a}.outb) at=$&tend\n"
+        "    echo offset_record $&cf {a} $&c{a} $&s{a} $&n $&dv{a} $&qv{a} $&vs $&ov{a} $&obv{a}\n"
         "    if qv{a} gt vs/2\n"
         "      let hi{a} = mid{a}\n"
         "    else\n"

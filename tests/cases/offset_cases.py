@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from elvore.offset import (  # noqa: E402  (the bench's searches)
-    ABOVE, BELOW, FAR_MINUS, FAR_PLUS, HELD, NEAR_MINUS, NEAR_PLUS, OTHER_SUPPLY, PHASES, SPAN_CODE, STEPS,
+    ABOVE, BELOW, FAR_MINUS, FAR_PLUS, HELD, NEAR_HELD, NEAR_MINUS, NEAR_PLUS, OTHER_SUPPLY, PHASES, SPAN_CODE, STEPS,
     WINDOW, ZERO,
 )
 
@@ -17,19 +17,19 @@ NEAR_SUPPLY = 1.62
 VOLTS_PER_FF = 0.034
 PERIOD = 20e-9
 
-# Per amplifier: code sign and magnitude, thresholds in mV at code zero, at the held code and
-# at the held code after the supply has moved, and the trim step in mV at 1.8, 1.62 and
+# Per amplifier: code sign and magnitude, thresholds in mV at code zero, at the held code, and
+# at the held code at 1.98 and at 1.62 V, and the trim step in mV at 1.8, 1.62 and
 # 1.98 V. Amplifier 5 has the worst trimmed offset (at the other supply end), amplifier 2
 # the code nearest full scale, and amplifier 6 the largest step drift (+6.0%).
 AMPLIFIERS = [
-    (1, 4, -16.0, 1.2, -1.5, 4.0, 3.9, 4.05),
-    (0, 3, 12.5, -0.8, 1.1, 4.1, 4.0, 4.2),
-    (1, 13, -52.0, 1.9, 2.2, 4.0, 3.95, 4.1),
-    (0, 0, 1.0, 0.9, 1.3, 3.9, 3.8, 3.95),
-    (1, 7, -28.0, -1.4, -0.6, 4.2, 4.1, 4.3),
-    (0, 6, 24.0, 1.6, -3.4, 4.0, 4.0, 4.1),
-    (1, 1, -4.5, -0.3, 0.2, 3.8, 3.5, 3.71),
-    (0, 9, 36.0, 2.1, 1.7, 4.1, 4.0, 3.9),
+    (1, 4, -16.0, 1.2, -1.5, 0.9, 4.0, 3.9, 4.05),
+    (0, 3, 12.5, -0.8, 1.1, -1.0, 4.1, 4.0, 4.2),
+    (1, 13, -52.0, 1.9, 2.2, 1.5, 4.0, 3.95, 4.1),
+    (0, 0, 1.0, 0.9, 1.3, 0.4, 3.9, 3.8, 3.95),
+    (1, 7, -28.0, -1.4, -0.6, -2.0, 4.2, 4.1, 4.3),
+    (0, 6, 24.0, 1.6, -3.4, 2.9, 4.0, 4.0, 4.1),
+    (1, 1, -4.5, -0.3, 0.2, -0.7, 3.8, 3.5, 3.71),
+    (0, 9, 36.0, 2.1, 1.7, 2.4, 4.1, 4.0, 3.9),
 ]
 
 
@@ -45,7 +45,7 @@ def neighbour(code, sign, offset):
 
 def truth(search, amplifier):
     """Code, sign, supply and threshold in mV of one search of one amplifier."""
-    sign, magnitude, raw, held, other, step, step_low, step_high = amplifier
+    sign, magnitude, raw, held, other, near, step, step_low, step_high = amplifier
     code = magnitude if sign else -magnitude
     here = position(code, sign)
     if search == ZERO:
@@ -54,13 +54,15 @@ def truth(search, amplifier):
         return code, sign, SUPPLY, held
     if search == OTHER_SUPPLY:
         return code, sign, FAR_SUPPLY, other
+    if search == NEAR_HELD:
+        return code, sign, NEAR_SUPPLY, near
     if search in (BELOW, ABOVE):
         trial, trial_sign = neighbour(code, sign, -1 if search == BELOW else 1)
         return trial, trial_sign, SUPPLY, held + (position(trial, trial_sign) - here) * step
     trial, trial_sign = (SPAN_CODE, 1) if search in (FAR_PLUS, NEAR_PLUS) else (-SPAN_CODE, 0)
     if search in (FAR_PLUS, FAR_MINUS):
         return trial, trial_sign, FAR_SUPPLY, other + (position(trial, trial_sign) - here) * step_high
-    return trial, trial_sign, NEAR_SUPPLY, held + (position(trial, trial_sign) - here) * step_low
+    return trial, trial_sign, NEAR_SUPPLY, near + (position(trial, trial_sign) - here) * step_low
 
 
 def lines(code, sign, supply, half):
