@@ -43,6 +43,10 @@ UNRESOLVED = (0.2, 0.8)
 # An amplifier has decided once its outputs lie this fraction of the supply apart
 DECIDED = 0.6
 
+# The tail bias has settled when every cycle of a search sees it within this fraction of
+# its level in the search's last cycle
+BIAS_SETTLED = 0.01
+
 
 class OffsetError(ValueError):
     pass
@@ -111,6 +115,7 @@ class Cycle:
     fall: float
     read: float
     wordline: float
+    bias: float
 
 
 @dataclass
@@ -150,7 +155,7 @@ def read_log(path):
                 if sign not in (0, 1) or not 0 <= magnitude <= FULL_SCALE:
                     raise ValueError("code out of range")
                 run.codes[amplifier] = (sign, magnitude)
-            elif words[0] == "offset_cycle" and len(words) == 8:
+            elif words[0] == "offset_cycle" and len(words) == 9:
                 search, step = (int(float(word)) for word in words[1:3])
                 if (search, step) in run.cycles:
                     raise ValueError("cycle repeated")
@@ -185,7 +190,9 @@ def level(value, supply, what):
 
 
 def check_cycles(run, search, supply):
-    """Each cycle fired SAE once, SAE fell before Q was read, and the wordlines stayed off."""
+    """Each cycle fired SAE once with the tail bias settled, SAE fell before Q was read, and
+    the wordlines stayed off."""
+    cycles = []
     for step in range(STEPS[search]):
         cycle = run.cycles.get((search, step))
         if cycle is None:
@@ -194,6 +201,12 @@ def check_cycles(run, search, supply):
             raise OffsetError(f"search {search}, cycle {step}: SAE did not rise and fall before Q was read")
         if cycle.wordline > 0.1 * supply:
             raise OffsetError(f"search {search}, cycle {step}: WLEN rose to {cycle.wordline:.3g} V in a calibration cycle")
+        cycles.append(cycle)
+    settled = cycles[-1].bias
+    for step, cycle in enumerate(cycles):
+        if not settled > 0 or abs(cycle.bias - settled) > BIAS_SETTLED * settled:
+            raise OffsetError(f"search {search}, cycle {step}: VBN at {cycle.bias:.4g} V against {settled:.4g} V "
+                              "in the last cycle, the tail bias had not settled")
 
 
 def check_decisions(entry, search, amplifier):

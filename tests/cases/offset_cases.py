@@ -92,25 +92,28 @@ def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undeci
     return out
 
 
-def cycles(search, start, supply, late=False, wordline=False):
+def cycles(search, start, supply, late=False, wordline=False, settling=False):
     out = []
     for step in range(STEPS[search]):
         begin = start + step * PERIOD
         fall = begin + (16e-9 if late and step == 1 else 11.8e-9)
         level = 0.9 * supply if wordline and step == 2 else 4e-4
-        out.append(f"offset_cycle {search} {step} {begin:.6e} {begin + 1.7e-9:.6e} {fall:.6e} {begin + 15.5e-9:.6e} {level:.6e}")
+        bias = 0.72 * (0.97 if settling and step == 0 else 1.0)
+        out.append(f"offset_cycle {search} {step} {begin:.6e} {begin + 1.7e-9:.6e} {fall:.6e} {begin + 15.5e-9:.6e} "
+                   f"{level:.6e} {bias:.6e}")
     return out
 
 
 def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False, wrong_line=None, late=False, wordline=False,
-        undecided=None):
+        undecided=None, settling=False):
     out = ["Circuit: elvore offset testbench", f"offset_ready {ready:.6e} {SUPPLY}"]
     for index, (sign, magnitude, *_rest) in enumerate(amplifiers):
         out.append(f"offset_code {index} {sign} {magnitude}")
     start = 900e-9
     for search, _ in PHASES:
         entries = [truth(search, amplifier) for amplifier in amplifiers]
-        out += cycles(search, start, entries[0][2], late=late and search == HELD, wordline=wordline and search == ZERO)
+        out += cycles(search, start, entries[0][2], late=late and search == HELD, wordline=wordline and search == ZERO,
+                      settling=settling and search == NEAR_HELD)
         for index, (code, sign, supply, _) in enumerate(entries):
             shown = code + 1 if wrong_line == (search, index) else code
             out.append(f"offset_lines {search} {index} {lines(shown, sign, supply, int(search != ZERO))}")
@@ -134,6 +137,7 @@ def main():
     (HERE / "offset_sae_late.log").write_text(log(AMPLIFIERS, late=True))
     (HERE / "offset_wordline.log").write_text(log(AMPLIFIERS, wordline=True))
     (HERE / "offset_undecided.log").write_text(log(AMPLIFIERS, undecided=(BELOW, 6)))
+    (HERE / "offset_bias_settling.log").write_text(log(AMPLIFIERS, settling=True))
     full = log(AMPLIFIERS).splitlines(keepends=True)
     (HERE / "offset_truncated.log").write_text("".join(full[: len(full) * 3 // 5]))
 
