@@ -26,11 +26,13 @@ CODES_AT = 890.0         # ns, codes and READY are read here, with the clock low
 RESET_AGAIN = 892.0      # ns, the controller is reset so that its own codes are zero
 FIRST_STOP = 895.0
 SEARCH_START = 900.0
-SEARCH_PERIOD = 20.0     # ns
-SEARCH_HIGH = 10.0       # ns of the clock high, far longer than SAE and the output latch need
+# Search cycles run at the macro's clock, as calibration does. At 20 ns the shared tail bias
+# had not recovered from one cycle's SAE by the next and moved by about 1% between cycles.
+SEARCH_PERIOD = CAL_PERIOD
+SEARCH_HIGH = CAL_HIGH
 RISE = 1.0               # ns into every cycle
-READ_Q = 15.5            # ns into a search cycle: SAE has fallen and precharge is back
-ALTER_AT = 16.0          # ns into a search cycle: codes and caps change for the next one
+READ_Q = 45.0            # ns into a search cycle: SAE has fallen, the clock is still high
+ALTER_AT = 60.0          # ns into a search cycle: codes and caps change, with precharge back on
 # The supply moves in 8 ns, far faster than it does in use, so the searches wait with the
 # clock low until the bias and the precharged nodes have followed it.
 MOVE_GAP = 300.0         # ns

@@ -15,7 +15,7 @@ SUPPLY = 1.8
 FAR_SUPPLY = 1.98
 NEAR_SUPPLY = 1.62
 VOLTS_PER_FF = 0.034
-PERIOD = 20e-9
+PERIOD = 100e-9
 
 # Per amplifier: code sign and magnitude, thresholds in mV at code zero, at the held code, and
 # at the held code at 1.98 and at 1.62 V, and the trim step in mV at 1.8, 1.62 and
@@ -96,10 +96,10 @@ def cycles(search, start, supply, late=False, wordline=False, settling=False):
     out = []
     for step in range(STEPS[search]):
         begin = start + step * PERIOD
-        fall = begin + (16e-9 if late and step == 1 else 11.8e-9)
+        fall = begin + (46e-9 if late and step == 1 else 11.8e-9)
         level = 0.9 * supply if wordline and step == 2 else 4e-4
         bias = 0.72 * (0.97 if settling and step == 0 else 1.0)
-        out.append(f"offset_cycle {search} {step} {begin:.6e} {begin + 1.7e-9:.6e} {fall:.6e} {begin + 15.5e-9:.6e} "
+        out.append(f"offset_cycle {search} {step} {begin:.6e} {begin + 1.7e-9:.6e} {fall:.6e} {begin + 45e-9:.6e} "
                    f"{level:.6e} {bias:.6e}")
     return out
 
@@ -120,7 +120,7 @@ def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False, wrong_line=Non
         for index, (code, sign, supply, offset) in enumerate(entries):
             out += records(search, index, code, sign, supply, offset, flips=never_flips != (search, index),
                            undecided=undecided == (search, index))
-        start += STEPS[search] * PERIOD + 20e-9
+        start += STEPS[search] * PERIOD + 300e-9
     out.append("offset_done")
     if garble:
         out[len(out) // 2] = out[len(out) // 2][:40]
