@@ -209,18 +209,30 @@ def check_cycles(run, search, supply):
                               "in the last cycle, the tail bias had not settled")
 
 
-def check_decisions(entry, search, amplifier):
-    """In every cycle the amplifier decided before SAE fell, and Q took that decision.
+def decided_points(entry, search, amplifier):
+    """The search points of the cycles in which the amplifier decided before SAE fell.
 
     Q is held by the output latch, so a cycle whose amplifier never resolved leaves the last
-    decision on Q; such a cycle must not count as a decision.
+    decision on Q and must not count. Near the threshold the amplifier can still be resolving
+    when SAE falls; such a cycle is dropped, which only widens the bracket. A cycle that did
+    not decide outside the bracket of the decided ones fails the search.
     """
-    for step, ((_, output), (out, out_bar)) in enumerate(zip(entry.points, entry.outputs)):
-        where = f"search {search} of amplifier {amplifier}, cycle {step}"
+    where = f"search {search} of amplifier {amplifier}"
+    decided, undecided = [], []
+    for step, ((differential, output), (out, out_bar)) in enumerate(zip(entry.points, entry.outputs)):
         if abs(out - out_bar) < DECIDED * entry.supply:
-            raise OffsetError(f"{where}: the amplifier did not decide (outputs at {out:.3g} and {out_bar:.3g} V as SAE fell)")
+            undecided.append((step, differential, out, out_bar))
+            continue
         if (output > 0.5 * entry.supply) != (out_bar < out):
-            raise OffsetError(f"{where}: Q does not follow the amplifier's decision")
+            raise OffsetError(f"{where}, cycle {step}: Q does not follow the amplifier's decision")
+        decided.append((differential, output))
+    ones = [differential for differential, output in decided if output > 0.5 * entry.supply]
+    zeros = [differential for differential, output in decided if output <= 0.5 * entry.supply]
+    for step, differential, out, out_bar in undecided:
+        if not (zeros and ones and max(zeros) < differential < min(ones)):
+            raise OffsetError(f"{where}, cycle {step}: the amplifier did not decide (outputs at {out:.3g} and "
+                              f"{out_bar:.3g} V as SAE fell) away from its threshold")
+    return decided
 
 
 def check_lines(entry, search, amplifier):
@@ -254,9 +266,9 @@ def figures(run):
             if entry is None or len(entry.points) != STEPS[search]:
                 raise OffsetError(f"search {search} of amplifier {amplifier} is missing or short")
             check_lines(entry, search, amplifier)
-            check_decisions(entry, search, amplifier)
+            points = decided_points(entry, search, amplifier)
             try:
-                offsets[search, amplifier] = threshold(entry.points, entry.supply)
+                offsets[search, amplifier] = threshold(points, entry.supply)
             except OffsetError as error:
                 raise OffsetError(f"search {search} of amplifier {amplifier}: {error}") from None
         check_cycles(run, search, run.searches[search, 0].supply)

@@ -122,6 +122,10 @@ def test_bad_logs_fail(name):
         figures(read_log(CASES / name))
 
 
+def test_cycle_left_undecided_at_the_threshold_is_dropped():
+    assert rows("offset_undecided_near.log")["lsb_drift_pct"] == pytest.approx(rows("offset_run.log")["lsb_drift_pct"], abs=1.0)
+
+
 def test_missing_log_fails(tmp_path):
     with pytest.raises(OffsetError):
         read_log(tmp_path / "run.log")

@@ -71,7 +71,7 @@ def lines(code, sign, supply, half):
     return " ".join(f"{level * supply:.6e}" for level in levels)
 
 
-def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undecided=False):
+def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undecided=None):
     half, steps = WINDOW[search] * VOLTS_PER_FF, STEPS[search]
     centre = offset_mv * 1e-3 + 0.3 * half
     low, high = centre - half, centre + half
@@ -81,8 +81,8 @@ def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undeci
         one = middle > offset_mv * 1e-3 if flips else True
         output = supply if one else 2e-9
         dip, dip_bar = (supply, 0.01) if one else (0.01, supply)
-        if undecided and step == 3:
-            dip, dip_bar = 1.75, 1.74
+        if undecided == "far" and step == 0 or undecided == "near" and step == steps - 1:
+            dip, dip_bar = 1.2, 0.7
         out.append(f"offset_record {search} {amplifier} {code} {sign} {step} {middle:.6e} {output:.6e} {supply} "
                    f"{dip:.6e} {dip_bar:.6e}")
         if one:
@@ -119,7 +119,7 @@ def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False, wrong_line=Non
             out.append(f"offset_lines {search} {index} {lines(shown, sign, supply, int(search != ZERO))}")
         for index, (code, sign, supply, offset) in enumerate(entries):
             out += records(search, index, code, sign, supply, offset, flips=never_flips != (search, index),
-                           undecided=undecided == (search, index))
+                           undecided=undecided[1] if undecided and undecided[0] == (search, index) else None)
         start += STEPS[search] * PERIOD + 300e-9
     out.append("offset_done")
     if garble:
@@ -136,7 +136,8 @@ def main():
     (HERE / "offset_wrong_line.log").write_text(log(AMPLIFIERS, wrong_line=(NEAR_PLUS, 4)))
     (HERE / "offset_sae_late.log").write_text(log(AMPLIFIERS, late=True))
     (HERE / "offset_wordline.log").write_text(log(AMPLIFIERS, wordline=True))
-    (HERE / "offset_undecided.log").write_text(log(AMPLIFIERS, undecided=(BELOW, 6)))
+    (HERE / "offset_undecided.log").write_text(log(AMPLIFIERS, undecided=((BELOW, 6), "far")))
+    (HERE / "offset_undecided_near.log").write_text(log(AMPLIFIERS, undecided=((FAR_MINUS, 6), "near")))
     (HERE / "offset_bias_settling.log").write_text(log(AMPLIFIERS, settling=True))
     full = log(AMPLIFIERS).splitlines(keepends=True)
     (HERE / "offset_truncated.log").write_text("".join(full[: len(full) * 3 // 5]))
