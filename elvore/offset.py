@@ -213,25 +213,25 @@ def decided_points(entry, search, amplifier):
     """The search points of the cycles in which the amplifier decided before SAE fell.
 
     Q is held by the output latch, so a cycle whose amplifier never resolved leaves the last
-    decision on Q and must not count. Near the threshold the amplifier can still be resolving
-    when SAE falls; such a cycle is dropped, which only widens the bracket. A cycle that did
-    not decide outside the bracket of the decided ones fails the search.
+    decision on Q and must not count, nor one where Q disagrees with the outputs. Near the
+    threshold the amplifier can still be resolving when SAE falls; such a cycle is dropped,
+    which only widens the bracket. One away from the bracket of the decided cycles fails.
     """
     where = f"search {search} of amplifier {amplifier}"
-    decided, undecided = [], []
+    decided, dropped = [], []
     for step, ((differential, output), (out, out_bar)) in enumerate(zip(entry.points, entry.outputs)):
         if abs(out - out_bar) < DECIDED * entry.supply:
-            undecided.append((step, differential, out, out_bar))
-            continue
-        if (output > 0.5 * entry.supply) != (out_bar < out):
-            raise OffsetError(f"{where}, cycle {step}: Q does not follow the amplifier's decision")
-        decided.append((differential, output))
+            dropped.append((step, differential, f"the amplifier did not decide (outputs at {out:.3g} and "
+                                                f"{out_bar:.3g} V as SAE fell)"))
+        elif (output > 0.5 * entry.supply) != (out_bar < out):
+            dropped.append((step, differential, "Q does not follow the amplifier's decision"))
+        else:
+            decided.append((differential, output))
     ones = [differential for differential, output in decided if output > 0.5 * entry.supply]
     zeros = [differential for differential, output in decided if output <= 0.5 * entry.supply]
-    for step, differential, out, out_bar in undecided:
+    for step, differential, what in dropped:
         if not (zeros and ones and max(zeros) < differential < min(ones)):
-            raise OffsetError(f"{where}, cycle {step}: the amplifier did not decide (outputs at {out:.3g} and "
-                              f"{out_bar:.3g} V as SAE fell) away from its threshold")
+            raise OffsetError(f"{where}, cycle {step}: {what} away from its threshold")
     return decided
 
 

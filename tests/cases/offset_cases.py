@@ -83,6 +83,8 @@ def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undeci
         dip, dip_bar = (supply, 0.01) if one else (0.01, supply)
         if undecided == "far" and step == 0 or undecided == "near" and step == steps - 1:
             dip, dip_bar = 1.2, 0.7
+        if undecided == "q_far" and step == 0:
+            dip, dip_bar = dip_bar, dip
         out.append(f"offset_record {search} {amplifier} {code} {sign} {step} {middle:.6e} {output:.6e} {supply} "
                    f"{dip:.6e} {dip_bar:.6e}")
         if one:
@@ -138,6 +140,7 @@ def main():
     (HERE / "offset_wordline.log").write_text(log(AMPLIFIERS, wordline=True))
     (HERE / "offset_undecided.log").write_text(log(AMPLIFIERS, undecided=((BELOW, 6), "far")))
     (HERE / "offset_undecided_near.log").write_text(log(AMPLIFIERS, undecided=((FAR_MINUS, 6), "near")))
+    (HERE / "offset_q_disagrees.log").write_text(log(AMPLIFIERS, undecided=((ZERO, 3), "q_far")))
     (HERE / "offset_bias_settling.log").write_text(log(AMPLIFIERS, settling=True))
     full = log(AMPLIFIERS).splitlines(keepends=True)
     (HERE / "offset_truncated.log").write_text("".join(full[: len(full) * 3 // 5]))
