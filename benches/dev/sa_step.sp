@@ -1,6 +1,5 @@
 elvore sense amplifier alone: trim step, code-0 threshold and decision time at both supply ends
 .options klu
-.include "$ROOT/cells/outlatch.spice"
 
 .param vsup = {vdd}
 .param dvin = 0
@@ -10,15 +9,18 @@ elvore sense amplifier alone: trim step, code-0 threshold and decision time at b
 .param c1 = 0
 .param c0 = 0
 .param ch = 0
+.param sfall = 100n
 
 vsupply vdd 0 {vsup}
 
-* precharged bitlines: the low side sits dvin below the supply
-vinp inp 0 {vsup - (dvin < 0 ? -dvin : 0)}
-vinn inn 0 {vsup - (dvin > 0 ? dvin : 0)}
+* Precharged bitlines: the low side sits dvin below the supply. Written with min and max
+* because ngspice reads "c ? -x : 0" as "c ? x : 0", which put both signs on INP's side.
+vinp inp 0 {vsup + min(dvin, 0)}
+vinn inn 0 {vsup - max(dvin, 0)}
 
-* SAE at 1 ns through a kit buffer, codes and CEN through kit buffers
-vsae saes 0 pwl(0 0 1n 0 1.1n {vsup})
+* SAE at 1 ns through a kit buffer, held high in the searches and a 1.5 ns pulse in the
+* decision runs; codes and CEN through kit buffers
+vsae saes 0 pwl(0 0 1n 0 1.1n {vsup} {sfall} {vsup} {sfall + 0.1n} 0)
 xbsae saes 0 0 vdd vdd sae sky130_fd_sc_hd__buf_8
 vt4 t4s 0 {cs*vsup}
 xbt4 t4s 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
@@ -49,9 +51,9 @@ xload5 vdd vdd 0 half t4 t3 t2 t1 t0 o5 ob5 vbn vdd 0 senseamp
 xload6 vdd vdd 0 half t4 t3 t2 t1 t0 o6 ob6 vbn vdd 0 senseamp
 xload7 vdd vdd 0 half t4 t3 t2 t1 t0 o7 ob7 vbn vdd 0 senseamp
 
-* replica of one tail source, drain held at 1 V, for the tail current
-vrep rep 0 1
-xrep rep vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12.0 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* replica of one tail source, drain held at 0.7 V like MID, for the tail current
+vrep rep 0 0.7
+xrep rep vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3.6 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 .control
 set num_threads=1
@@ -136,37 +138,53 @@ echo "step8_lo_mv = $&step8_lo_mv"
 echo "step8_hi_mv = $&step8_hi_mv"
 echo "step8_drift_pct = $&drift8_pct"
 
-* decision time at 60 mV, code 0, both supply ends; tail current of the replica
-let ends = vector(2)
+* Decision time at 60 mV, code 0, both supply ends, and the tail current of the replica.
+* SAE falls at 2.5 ns, and Q must keep the decision while the amplifier precharges.
+let ends = vector(3)
 let ends[0] = 1.62
 let ends[1] = 1.98
+let ends[2] = 1.62
 let which = 0
-while which lt 2
+while which lt 3
   let vs = ends[which]
+  let dv = 0.06 - 0.12*(which eq 2)
   alterparam vsup = $&vs
   alterparam cs = 0
   alterparam c3 = 0
   alterparam c2 = 0
   alterparam c1 = 0
   alterparam c0 = 0
-  alterparam dvin = 0.06
+  alterparam dvin = $&dv
+  alterparam sfall = 2.5n
   reset
   tran 5p 4n 0 20p
   let dout = abs(v(out) - v(outb))
   meas tran tsae when v(sae) = $&vs/2 rise=1
   meas tran tdec when dout = $&vs/2 rise=1
+  meas tran tfall when v(sae) = $&vs/2 fall=1
   meas tran irep find vrep#branch at=0.9n
+  meas tran qend find v(q) at=4n
+  meas tran outend find v(out) at=4n
+  meas tran outbend find v(outb) at=4n
   let tdec_ps = 1e12*(tdec - tsae)
   let itail_ua = -1e6*irep
+  let qright = (qend gt 0.9*vs)*(dv gt 0) + (qend lt 0.1*vs)*(dv lt 0)
+  let precharged = (outend gt 0.9*vs)*(outbend gt 0.9*vs)*(tfall lt 3n)
   if which eq 0
     echo "decide60_lo_ps = $&tdec_ps"
     echo "itail_lo_ua = $&itail_ua"
-  else
+  end
+  if which eq 1
     echo "decide60_hi_ps = $&tdec_ps"
     echo "itail_hi_ua = $&itail_ua"
+  end
+  if qright*precharged eq 0
+    echo "Q lost or amplifier not precharged after SAE fell: run $&which"
+    quit 1
   end
   destroy all
   let which = which + 1
 end
+echo "q_held_after_sae = 1"
 .endc
 .end
