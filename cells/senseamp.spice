@@ -2,7 +2,8 @@
 .subckt senseamp INP INN SAE HALF T4 T3 T2 T1 T0 OUT OUTB VBN VDD VSS
 
 * tail: SAE switch over the current source
-* The source keeps its source on VSS, so SAE kicks VBN only through its drain overlap.
+* The current source sits under the switch with its source on VSS, so SAE reaches VBN
+* only through its drain overlap.
 XMS TAIL SAE MID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT MID VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.6 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ short, so eight tails load VBN lightly
 
@@ -94,7 +95,7 @@ XMD58 LYH NYH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.
 XMD59 LYH NYH VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Trim legs of unit devices, 16-8-4-2 for the magnitude bits and one for the half step,
-* so an LSB is two units. One unit alone gave about 2.6 mV, under the 3.2 mV floor.
+* so an LSB is two units
 * X side
 XGX3_0 X LX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGX3_1 X LX3 TAIL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
