@@ -35,9 +35,11 @@ XM22 wlen_s1 cal_n wlen_s2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.87 as=0
 XM23 wlen_s2 fired_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM24 wlen_n go VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM25 wlen_n cal_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM26 wlen_n fired_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the wordline cut
+XM26 wlen_n fired_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the cut once SAE ends
 XM27 WLEN wlen_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 wordline driver inputs, about 80 fF
-XM28 WLEN wlen_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=6.0 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM28 WLEN wlen_n wlen_p VDD sky130_fd_pr__pfet_01v8 L=0.25 W=10.0 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two in series
+XM108 wlen_p cut VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=10.0 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM109 WLEN cut VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.0 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the fast cut, beside SAE
 
 * WE in a write cycle only
 XM29 we_n go we_s1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
@@ -53,27 +55,103 @@ XM36 WE we_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=6.0 ad=1.74 as=1.74 pd=12.
 * It runs in read and calibration cycles alike, so calibration fires SAE as a read does.
 XM37 rwlen_n go rwlen_s1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ three in series, as wlen_n
 XM38 rwlen_s1 sense rwlen_s2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XM39 rwlen_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ stands for fired_n
+XM39 rwlen_s2 done_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ in place of fired_n, ends the replica wordline with the pulse
 XM40 rwlen_n go VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM41 rwlen_n sense VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM42 rwlen_n VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM42 rwlen_n done_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM43 rwlen rwlen_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XM44 rwlen rwlen_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM44 rwlen rwlen_n rwlen_p VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series, as WLEN
+XM110 rwlen_p VSS VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ stands for the cut
 XM45 VSS rwlen VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND3 inputs that make up four
 XM46 VDD rwlen VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM47 VSS rwlen VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the WLEN wire
 
-* Replica wordline driver, k times the size of wldrv, with SAE as its wordline. SAE carries
-* about k wordlines of load, so it rises with the far wordline; the SAE driver's pfet sets
-* the interval between them. done_n ends the pulse.
-XM48 sae_n rwlen sae_s1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ three in series, as wldrv
-XM49 sae_s1 done_n sae_s2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XM50 sae_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XM51 sae_n rwlen VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.52 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XM52 sae_n done_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.52 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XM53 sae_n VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=2.52 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XM54 SAE sae_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 8 amplifier tails and wire
-XM55 SAE sae_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=7.0 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sets the interval from the far wordline to SAE
+* Replica wordline, a copy of wldrv with a wordline's access gates and no wire, so rwl rises a
+* little ahead of the far wordline at every corner
+XM48 rwl_n rwlen rwl_s1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series, as wldrv
+XM49 rwl_s1 VDD rwl_s2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM50 rwl_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM51 rwl_n rwlen VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM52 rwl_n VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM53 rwl_n VDD VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM54 rwl rwl_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM55 rwl rwl_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Replica bitline: twelve read stacks of the bitcell's access and pull-down devices discharge
+* rbl, so SAE waits for cell current as the far bitline does. The other twenty stacks hold
+* their pull-down off and only load rwl, which then carries one wordline's access gates.
+XM112 rbl go VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge between cycles
+XMR1 rbl rwl rbl_s0 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR2 rbl_s0 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR3 rbl rwl rbl_s1 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR4 rbl_s1 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR5 rbl rwl rbl_s2 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR6 rbl_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR7 rbl rwl rbl_s3 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR8 rbl_s3 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR9 rbl rwl rbl_s4 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR10 rbl_s4 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR11 rbl rwl rbl_s5 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR12 rbl_s5 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR13 rbl rwl rbl_s6 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR14 rbl_s6 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR15 rbl rwl rbl_s7 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR16 rbl_s7 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR17 rbl rwl rbl_s8 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR18 rbl_s8 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR19 rbl rwl rbl_s9 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR20 rbl_s9 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR21 rbl rwl rbl_s10 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR22 rbl_s10 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR23 rbl rwl rbl_s11 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR24 rbl_s11 VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR25 rbl rwl rbl_s12 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR26 rbl_s12 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR27 rbl rwl rbl_s13 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR28 rbl_s13 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR29 rbl rwl rbl_s14 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR30 rbl_s14 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR31 rbl rwl rbl_s15 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR32 rbl_s15 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR33 rbl rwl rbl_s16 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR34 rbl_s16 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR35 rbl rwl rbl_s17 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR36 rbl_s17 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR37 rbl rwl rbl_s18 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR38 rbl_s18 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR39 rbl rwl rbl_s19 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR40 rbl_s19 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR41 rbl rwl rbl_s20 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR42 rbl_s20 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR43 rbl rwl rbl_s21 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR44 rbl_s21 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR45 rbl rwl rbl_s22 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR46 rbl_s22 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR47 rbl rwl rbl_s23 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR48 rbl_s23 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR49 rbl rwl rbl_s24 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR50 rbl_s24 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR51 rbl rwl rbl_s25 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR52 rbl_s25 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR53 rbl rwl rbl_s26 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR54 rbl_s26 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR55 rbl rwl rbl_s27 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR56 rbl_s27 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR57 rbl rwl rbl_s28 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR58 rbl_s28 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR59 rbl rwl rbl_s29 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR60 rbl_s29 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR61 rbl rwl rbl_s30 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR62 rbl_s30 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMR63 rbl rwl rbl_s31 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR64 rbl_s31 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+* SAE and the wordline cut follow rbl; rbl returns high once the pulse ends
+XM113 SAE rbl VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=30.0 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 8 amplifier tails and wire
+XM115 SAE rbl VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM118 cut rbl VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=6.0 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM119 cut rbl VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM117 rbl done_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fired: set by SAE, held until go falls
 XM56 fired_n SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -86,18 +164,14 @@ XM62 fired fired_n reset_s VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 a
 XM63 reset_s go_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SAE pulse width: done_n follows fired_n through the chain
-XM64 chain1 fired_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L sets the SAE pulse
-XM65 chain1 fired_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM66 chain2 chain1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM67 chain2 chain1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM68 chain3 chain2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM69 chain3 chain2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM70 chain4 chain3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM71 chain4 chain3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM72 chain5 chain4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM73 chain5 chain4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM74 done_n chain5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM75 done_n chain5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM64 chain1 fired_n VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L sets the SAE pulse
+XM65 chain1 fired_n VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM66 chain2 chain1 VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM67 chain2 chain1 VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM68 chain3 chain2 VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM69 chain3 chain2 VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM70 done_n chain3 VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM71 done_n chain3 VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * idle once WLEN and WE are both low, delayed to cover the wordline fall
 XM76 idle WLEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -68,6 +68,7 @@ xcore clk cen wen a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 cal 0 0 0 0 0 0 0 0 0 0
 .save v(xcore.wl15) v(xcore.wl0) v(xcore.wlen) v(xcore.sae) v(xcore.pch_n) v(xcore.lclk) v(xcore.we)
 .save v(xcore.bl15) v(xcore.blb15) v(xcore.xslice7.dl) v(xcore.xslice7.dlb) v(xcore.xtiming.rwlen) v(xcore.xtiming.fired_n)
 .save v(xcore.xslice7.out) v(xcore.xslice7.outb) v(xcore.xslice7.xol.qi) v(xcore.xslice7.xol.qib)
+.save v(xcore.sae7) v(xcore.xtiming.wlen_n) v(xcore.xtiming.rwl) v(xcore.xtiming.rbl) v(xcore.xtiming.done_n) v(xcore.xtiming.cut) v(xcore.xwl15.wlb) v(xcore.vbn) v(xcore.xslice7.xsa.x) v(xcore.xslice7.xsa.y) v(xcore.xslice7.xsa.tail)
 
 * calibration cycle: SAE fires, every wordline stays low
 .meas tran cal_sae when v(xcore.sae)='vdd/2' rise=1 from=98n to=119n
@@ -76,7 +77,7 @@ xcore clk cen wen a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 cal 0 0 0 0 0 0 0 0 0 0
 .meas tran cal_wl0_max max v(xcore.wl0) from=98n to=140n
 .meas tran cal_wlen_max max v(xcore.wlen) from=98n to=140n
 .meas tran cal_pulse_ps param='(cal_saeoff-cal_sae)*1e12'
-.meas tran cal_rwl_sae_ps param='(cal_sae-cal_rwl)*1e12'
+.meas tran cal_rwlen_sae_ps param='(cal_sae-cal_rwlen)*1e12'
 
 * read of word 31 at 260 ns, bit 7 = 1
 .meas tran r31a_clk when v(clk)='vdd/2' rise=1 from=258n to=279n
