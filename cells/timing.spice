@@ -55,7 +55,7 @@ XM36 WE we_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=6.0 ad=1.74 as=1.74 pd=12.
 * It runs in read and calibration cycles alike, so calibration fires SAE as a read does.
 XM37 rwlen_n go rwlen_s1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ three in series, as wlen_n
 XM38 rwlen_s1 sense rwlen_s2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XM39 rwlen_s2 done_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ in place of fired_n, ends the replica wordline with the pulse
+XM39 rwlen_s2 done_n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ ends the replica wordline with the pulse
 XM40 rwlen_n go VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM41 rwlen_n sense VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM42 rwlen_n done_n VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -146,7 +146,7 @@ XMR62 rbl_s30 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1
 XMR63 rbl rwl rbl_s31 VSS sky130_fd_pr__nfet_01v8 L=0.18 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMR64 rbl_s31 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-* SAE and the wordline cut follow rbl; rbl returns high once the pulse ends
+* SAE and the wordline cut follow rbl, which returns high once the pulse ends
 XM113 SAE rbl VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=30.0 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 8 amplifier tails and wire
 XM115 SAE rbl VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM118 cut rbl VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=6.0 ad=1.74 as=1.74 pd=12.58 ps=12.58
