@@ -1,8 +1,8 @@
 * Elvore macro: reset, calibrate, checkerboard, complement and distinct words at 10 MHz
-* KLU halves the transient time of the whole macro. The bench only counts bit errors, so it
-* also takes a looser relative tolerance; the read bench gives the swing and the timing at
-* the default one.
-.options klu reltol=2e-3
+* KLU halves the transient time of the whole macro. The relative tolerance stays at its
+* default: at 2e-3 no amplifier fired in a read, while the read bench at the default read
+* every bit.
+.options klu
 .include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/netlist/array.spice"
 .include "$ROOT/netlist/colslice.spice"

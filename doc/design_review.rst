@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who worked concrete cases through
-it, and a second review added cases S1 to S4. Each row gives the failing case, its
+it, and a second review added cases S1 to S4. A review of the first landing added L1 to
+L11; L1 to L6 and L11 are answered here, and L7 to L10 are still open. Each row gives the failing case, its
 severity, what was done about it, and the test or run that covers it. A row whose cover
 is a later part says so, and that part is on signoff/pending.
 
@@ -48,8 +49,8 @@ is a later part says so, and that part is on signoff/pending.
    * - R7
      - An open chain off CLK cannot hold a small swing at the skewed corners.
      - Medium
-     - The SAE chain starts at the same internal signal as WLEN, beside the wordline drivers. The cell's read current is higher than planned, so the bitline reaches full swing before SAE and the differential is not small at any corner.
-     - read bench prints bl_diff_mv; the crossings at fs 0 C and sf 70 C come in the next step
+     - SAE now follows a replica bitline rather than an open chain (L1), so the swing at SAE tracks cell current over the corners. The upper target is no longer withdrawn: 60 to 300 mV at every corner.
+     - read bench at the five corners, rows read_swing_min and read_swing_max; the crossings at fs 0 C and sf 70 C are listed
    * - R8
      - Offset rows tied to the senseamp cell lose their value once colslice is drawn.
      - Low
@@ -115,3 +116,38 @@ is a later part says so, and that part is on signoff/pending.
      - High
      - A latched CAL makes the cycle active whatever CEN is, keeps WE and every wordline low, and fires SAE from the chain that starts before the CAL gating of WLEN.
      - macro, read and standby benches calibrate with CEN high and WEN low
+   * - L1
+     - Reads were full swing (1634 mV at SAE at ss 0 C, 1803 mV at tt), so the calibrated amplifier played no part, and the wordline stayed on for the whole high phase.
+     - High
+     - SAE fires from a replica bitline under a copy of the wordline driver, placed beside the wordline drivers, so it waits for cell current as the far bitline does. A read's wordline falls once SAE has fired, through an inverter beside the SAE driver and a latch that holds the cut. Writes keep the whole high phase. The column mux stays open at SAE, because the mux and the amplifier's input gates low-pass the bitline, so DL carries only a quarter to a third of the bitline differential at SAE and keeps following it while the amplifier decides.
+     - read bench at the five corners, with the project rows read_swing_min and read_swing_max on bl_diff_mv; bl_stop_mv shows where the bitlines stop
+   * - L2
+     - Read energy had 4.5% margin on the schematic, with full-swing bitlines and fixed gate loads on X and Y.
+     - High
+     - The wordline cut of L1, no load on X and Y, and an SAE pulse that returns the amplifier to precharge once the output latch holds. The cut still lands 0.4 to 0.6 ns after SAE, so the low bitline stops near 0.6 V rather than near the swing at SAE.
+     - read bench energy_pj at tt (schematic); the extracted figure comes with the drawn slice (listed)
+   * - L3
+     - The trim legs were gate capacitors on X and Y, not the specified current legs.
+     - High
+     - Current legs from X or Y to the tail node, 16-8-4-2 units and one unit for the half step on each side (one LSB is two units), gated by decoded static lines, sign picking the side.
+     - offset bench; the layout review comes with the drawn slice (listed)
+   * - L4
+     - The trim step followed the supply, so codes held at one supply end missed at the other (13.42 mV at fs).
+     - High
+     - The tail is a current source under the SAE switch, biased from a bias cell that is off in standby. Three attempts are recorded in the failure notes. The plain reference that stands starts in time but lets the step drift by up to 20% over the supply, and a beta multiplier that held the drift within 5% did not start within 40 ns and cost too much read energy, so trim_step_drift and sa_offset_trimmed stay listed.
+     - offset bench (codes held, both supply ends) prints lsb_drift_pct and lsb_mv; bias bench at the five corners with the project row bias_startup; temperature stays with R13 (listed)
+   * - L5
+     - An ideal element drove every trim line in the offset bench, and SAE came from a source, not from the timing cell.
+     - High
+     - The bench copy of the controller wrapper puts XSPICE OR gates ahead of the DAC bridges, so the product's kit buffers drive the lines, and PCH_N and SAE come from the timing cell. The post checks every line's level and fails a cycle with SAE late or a wordline enable high.
+     - offset bench; tests/test_offset.py (wrong line, late SAE, wordline, truncated and garbled logs)
+   * - L6
+     - Mismatch of the multi-finger trim legs and loads was understated.
+     - High
+     - Every leg is built from separate unit instances of 0.42/0.5 um, each with its own mismatch draw, and there are no fixed loads.
+     - offset bench, 20 samples a corner
+   * - L11
+     - The read bench sampled the shared SAE net, checked Q for one crossing only and did not require READY.
+     - Medium
+     - bl_diff_mv is taken at the far amplifier's own SAE, each Q is checked at its final level after each read, READY must have risen before the timed reads, and every figure reads as failed unless all three hold.
+     - read bench

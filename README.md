@@ -13,7 +13,7 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
   |    |   |    |      |                                        |
  +v----v---v----v------v-+  PCH_N WLEN SAE WE SEL0 SEL1   +-----v------+
  | input latches x16     |------------------------------->| elvore_cal |  VDDC
- | timing (SAE chain)    |<-- CAL ------------------------| SAR, on the |--> READY
+ | timing, replica BL    |<-- CAL ------------------------| SAR, on the |--> READY
  +----+------------------+                                | falling edge|
       | A[4:1]                                            +--^------+--+
  +----v------+ WL[15:0] +-----------------------------+      |      | TRIM[39:0]
@@ -80,13 +80,23 @@ standby row does not catch.
 
 While CLK is low the bitlines are precharged and equalized, every wordline is low and
 the input latches are transparent. The latches close at the clock rise and precharge
-turns off. A read raises the addressed wordline and fires the sense amplifiers from an
-inverter chain that starts beside the wordline drivers, so the decode delay is tracked.
-A write drives the selected column pair through the mux for the whole high phase. At the
-clock fall the wordline and write drivers turn off first, then precharge returns, and
-only then do the input latches reopen, so an input that changes just after the clock
-rise cannot reach the cycle in progress. The benches change every input 1 ns after the
-clock rise; setup and hold times are not characterised yet.
+turns off. A read raises the addressed wordline, and beside the wordline drivers a copy
+of one driver raises a replica wordline over twelve bitcell stacks that discharge a
+replica bitline. When that bitline has fallen, SAE fires and, in the same stage, WLEN
+falls, so the far bitline pair has split by 60 to 300 mV when the amplifiers fire and
+the read's wordline turns off right after. The amplifier decides on that small swing
+because its offset has been trimmed out. SAE is a pulse of 5 to 9 ns, after which the
+amplifier returns to precharge while the output latch holds Q. A write drives the
+selected column pair through the mux for the whole high phase. At the clock fall the
+wordline and write drivers turn off first, then precharge returns, and only then do the
+input latches reopen, so an input that changes just after the clock rise cannot reach
+the cycle in progress. The benches change every input 1 ns after the clock rise; setup
+and hold times are not characterised yet.
+
+The amplifier tails are biased from one bias cell, which is on while CEN is low or
+READY is low and off in standby. It needs up to 36 ns to settle from the off state
+(bias bench, sf), so after standby CEN must be low for at least 40 ns before the clock
+rise of the first read. The benches lower CEN 1 ns after a clock rise, 99 ns ahead.
 
 After RST_N rises the controller holds CAL high for five cycles. A CAL cycle is a read
 with every wordline and the write drivers held off, whatever CEN and WEN are, so each

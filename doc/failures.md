@@ -32,15 +32,29 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **The decode lines gave an offset of their own.** Lines driven straight from NAND2 gates had a pull-up strength that followed T4, bounced by up to 310 mV as X and Y fell, and gave 6.8 mV of offset at code 0 that followed T4 alone. Fix: every line ends in an inverter; code 0 now sits at 0.17 mV.
 
-**The trim step still spreads 2x over the corners.** The switched-capacitance step follows the input pair's I/gm: 2.55 mV at ss, 4.05 mV at tt and 5.18 mV at ff in the offset bench, against a 1.5x aim. Not fixed yet.
+**The trim step followed the supply (attempt 1, first cut of ce9353e).** The codes held at one supply missed at the other (13.42 mV at fs in the CI run of c2f41b7), because the switched-capacitance legs act through the input pair's I/gm and the pair's overdrive followed the supply. The first cut replaced them with current legs beside the pair and a tail source of 12/0.5 um under the SAE switch, biased from a beta multiplier with a poly resistor. The source's drain node sat above the switch and had to be pulled down before any current flowed, so the amplifier took 1.54 ns to decide at tt and 1.62 V (amplifier step bench) and never decided within the 1.5 ns SAE pulse of the read bench. The bias took 300 ns to start, because a 100 um2 decoupling gate and the eight 12/0.5 tail gates sat on its loop node. With a longer SAE pulse borrowed from the reworked timing cell, four samples of the offset bench at tt gave a step drift of 4.0 to 9.0% and trimmed_mv of 3.97 to 6.63 mV (development runs, not in CI).
 
-**Codes held at one supply miss at the other.** In the CI run of 64d3644 (and again of c2f41b7) every amplifier was within 2.9 mV at the supply where it calibrated, but after the supply moved to the other end of its range the worst sample reached 13.42 mV at fs, 10.34 mV at ss and 8.39 mV at ff. A fit of the change in threshold against the held code gives a step that grows by 56% at fs and 54% at ss from 1.62 to 1.98 V, and shrinks by 22% at ff from 1.98 to 1.62 V. The raw offset is mostly the input pair's threshold mismatch and does not move with the supply, while any trim that works on the currents or capacitances of X and Y is referred to the input through I/gm, which follows VDD - Vt because every gate of the amplifier sits at a logic level and its inputs at VDD. Not fixed: a step that holds to the 8% that the second review asks needs a trim that works as a voltage at the inputs, or a bias that does not follow the supply.
+**The trim step followed the supply (attempt 2).** The SAE switch now sits over a short 3.6/0.15 um tail source, so the decision at 60 mV takes 0.35 to 0.41 ns at 1.62 V. The bias became a plain long pfet into a long diode, with no loop and no start-up circuit, on the view that the step would hardly move with the tail current. It does: the reference follows (VDD - Vt)^2, the tail runs 307 uA at 1.62 V and 681 uA at 1.98 V (tt), and the step on one die drifts by +8.4% (tt), +12.8% (ss), 0% (ff), -13.7% (sf) and +20.3% (fs) between the supply ends (amplifier step bench, benches/dev/sa_step.sp, one run a corner). The bias starts in 20 to 36 ns at every corner. This is the design that stands, so trim_step_drift stays on signoff/pending.
+
+**The trim step followed the supply (attempt 3).** A beta multiplier with the kit's high-resistance poly (K = 4, 0.42/4 um nfets, 73 kOhm) under the attempt-2 amplifier keeps the tail at 271 to 302 uA over the supply at fs, and the step's drift falls to 0% at fs, +0.5% at ss and -5.0% at sf (amplifier step bench). It fails elsewhere. Its five long gates and the eight tails charge from about 4 uA, so VBN was still 11% low 52 ns after enable at ss, against the 40 ns start-up row. Its two branches draw 8 to 12 uA, 1.4 to 2.2 pJ a cycle at 10 MHz, where the plain source draws 3.6 uA. Three variants did not close it. Larger mirror pfets for a faster start overshot VBN by 40% at ff. A short 0.42/1 um diode with 30 kOhm lowered the tail to 70 to 95 uA, slowed the decision to 1.2 ns and let the step drift by -9% at sf, and with its 14 uA the read bench gave 7.63 pJ at tt. A supply-independent reference that starts within 40 ns on a microampere or two is the open item.
+
+**The MSB leg switched less than eight LSBs.** With 0.84 um pull-ups on the decode lines, the falling tail pulled the leg gates down through their overlap, so the MSB line of eight units sagged. The step came out at 1.0 mV with the MSB at 0.66 of an LSB, and the step fell as the tail current rose. The line pull-ups now take 4 um for each unit on the line.
+
+**The amplifier step bench searched one side only.** ngspice reads `c ? -x : 0` as `c ? x : 0`, so for a negative input the deck raised INP instead of lowering INN, and every search point was positive. The sources now use min() and max().
+
+## Bias cell
+
+**The bias bench counted the standby reads.** Its read figures counted crossings from time zero, while the reads in standby never resolve, and with a 0.5 ns step limit amplifier 0 resolved 30 mV the wrong way. The bench now takes each figure in its own window with a 50 ps step limit, and start-up is the last exit from the 1% band rather than the first crossing.
 
 ## Offset bench
 
 **The offset bench took five minutes a sample.** A sample ran 46 cycles of 100 ns on 2329 transistors, and four fifths of the time went into evaluating them. Each amplifier carried its trim legs as 62 unit devices and its fixed load as 16, and the 40 kit OR gates that override the codes added 240 more. Fix: each leg and each load is now one multi-finger device of the same finger geometry, the override is a behavioural max() through 1 kOhm, the bench uses KLU, and the searches run at 25 MHz with the read timing kept and 33 bisection steps in place of 36. With mismatch off at tt, the old deck gave the same thresholds with either form of the amplifier, to 0.01 mV. A sample now takes 84 s alone (`offset --corner tt --samples 0`) and 20 samples take 8 min 9 s six at a time (`offset --corner tt -j 6`), still over the 60 s budget. Note that the kit draws one mismatch value per device and scales its narrow-width factor by the total width, so a multi-finger leg spreads about 1.5x less than the same fingers drawn apart.
 
 **ngspice's device bypass moved the thresholds.** `.options bypass=1` cut the offset bench's analysis time by 11% but moved the untrimmed threshold from -0.451 to -0.380 mV and the LSB from 4.053 to 4.000 mV (tt, mismatch off), so the benches leave it off. Gear integration took a third longer than the trapezoidal rule.
+
+**The offset searches ran before the tail bias had settled.** The bias cell is off while CEN and READY are both high, and the first rework of the bench raised READY with CEN high, so the searches began during the bias's start-up. CEN now falls before READY rises. After a supply step of 8 ns VBN also settles slowly: with 20 ns of wait the thresholds at 1.62 V came out 6.5 to 10.4 mV off, with a sign that followed the code. The bench now waits 300 ns after each supply move and runs its searches at the macro's 100 ns clock, and the post fails a cycle whose VBN is not within 1% of the cycle before.
+
+**An offset sample now takes about five minutes.** With every trim leg a unit instance the eight amplifiers hold about 900 of the bench's 1600 kit devices, and ngspice spends about 63 s expanding them before the transient starts (200 nfets take 1.1 s and 800 take 11.5 s, so the cost grows faster than the count). Each 100 ns cycle then costs about 3 s. The 60 s budget is missed and stays on signoff/pending.
 
 ## Timing
 
@@ -49,6 +63,12 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 **Precharge returned too close to the wordline fall.** With two inverters after the WLEN and WE NOR, PCH_N fell 0.14 ns after the far wordline at ff. Two more inverters in the idle path put the far wordline 76 ps (ff) to 99 ps (tt) below 10% before PCH_N reaches 90%.
 
 **Precharge was still on as the wordline rose.** With a 4 um pull-up, PCH_N reached 90% 2 ps after the near wordline reached 10% at tt. The pull-up is now 8 um, which gives 135 ps (tt) and 85 ps (ff) of gap.
+
+**Reads were full swing.** In the CI run of c2f41b7 the far bitline had fallen to 6 mV at SAE at ss 0 C (bl_diff_mv 1634), because the chain fired 0.87 ns after the wordline and the wordline stayed on for the whole high phase. The first rework fired SAE from a replica wordline driver 10 to 50 ps after the far wordline, which gave only 13 to 24 mV at ss (timing development deck), and cut WLEN through the wordline enable's own gate, 700 ps after SAE, so the bitlines still went to full swing. SAE now comes from a replica bitline, twelve bitcell stacks under a copy of the wordline driver with 32 access gates on its wordline, so it waits for cell current as the far bitline does, and a second inverter beside the SAE driver pulls WLEN low in one stage.
+
+**The SAE pulse ended before the amplifier decided.** The first pulse of the rework was 1.5 ns at tt, and the first-cut amplifier needed longer, so Q never moved. The pulse now comes from four stages at L = 1.5 um after the fired latch, about 6 ns at tt and 9 ns at ss.
+
+**A two-pfet SAE driver was too slow.** An intermediate driver with two 14 um pfets in series fired so late that the differential at SAE reached 990 mV at tt. The driver is a single-pfet inverter, and the replica bitline is pulled up at the end of the pulse.
 
 ## Whole-macro simulation
 
