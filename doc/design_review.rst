@@ -64,12 +64,12 @@ is a later part says so, and that part is on signoff/pending.
    * - R10
      - A linear offset sweep takes 3 to 13 minutes a run.
      - Medium
-     - The offset search is a bisection with a fixed count (33 read cycles for five searches), and drv bisects VDD. Each bench sets its minutes. An offset sample still takes 84 s alone against its 60 s budget, so the bench's time is listed.
+     - The offset search is a bisection with a fixed count, and drv bisects VDD. Each bench sets its minutes. With every trim leg a unit instance and the searches at the macro's 100 ns clock, an offset sample takes about 5 min alone against its 60 s budget, so the bench's time is listed.
      - CI wall time in the README
    * - R11
      - The trim step's size and sign move with the leg's regime and the corner.
      - High
-     - The legs are gate capacitors switched on X and Y (the switched-charge regime), so the step keeps its sign at every corner. The step still follows the input pair's I/gm and spreads 2.2x (2.38 mV at fs to 5.35 mV at ff over 20 samples a corner, CI run of 64d3644), over the 1.5x aim, so this case stays open and is listed.
+     - The legs are now current legs beside the input pair under a biased tail (L3, L4), so the step follows the tail current rather than the supply. The amplifier step bench gives 5.19 to 7.29 mV over the five corners and both supply ends (1.40x), inside the 1.5x aim but above the 3.2 to 4.5 mV aimed. The offset bench has not yet run at every corner with this amplifier, so the case stays listed.
      - offset bench prints each corner's LSB from the held code +-1
    * - R12
      - The first SAR decision reads a Q that no CAL cycle fired.
@@ -99,7 +99,7 @@ is a later part says so, and that part is on signoff/pending.
    * - S1
      - Codes set at one supply and temperature leave more than 8 mV once the supply moves, and a bench that calibrates and measures at one point cannot see it.
      - High
-     - The offset bench keeps the codes, ramps the supply to the other end of its range after READY and searches again; trimmed_mv is the worse of the two. The case holds: every amplifier is within 2.9 mV where it was calibrated, but the step moves by 15% (tt) to 56% (fs) between 1.62 and 1.98 V, and trimmed_mv reaches 13.42 mV. Temperature cannot move within one run, so the temperature half stays open with R13.
+     - The offset bench keeps the codes, moves the supply to both ends of its range after READY and searches again; trimmed_mv is the worst of the three. In the first landing every amplifier was within 2.9 mV where it was calibrated, but the step moved by 15% (tt) to 56% (fs) and trimmed_mv reached 13.42 mV. With the biased tail (L4) the step still drifts by up to 20%, so the case stays open. Temperature cannot move within one run, so the temperature half stays open with R13.
      - offset bench; crossings run for temperature (listed)
    * - S2
      - Input latches that reopen at clock fall while the wordline is still high let a write reach the next address.
