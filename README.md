@@ -33,34 +33,61 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 ## Results
 
 Every figure below comes from the schematic netlists with estimated wire loads; no block is
-drawn or extracted yet, and there is no model yet. Each comes from the CI run of commit
-c2f41b7 on a fresh clone (`.ci/run`, 2026-12-25), read from the table and run folders
-that signoff leaves in `build/signoff/elvore/spec/`. The run of 64d3644, with the same
-circuits and benches, gave the same table.
+drawn or extracted yet, and there is no model yet. The rows that the small-swing read and
+the biased amplifier touch come from single-bench runs (`signoff sim signoff/elvore.toml
+BENCH --corner C`) of the circuits of commit ede5736, with the run folder named in each
+row. CI on a clean clone has not been run on this commit; the other rows are from the CI
+run of c2f41b7 and predate the rework.
 
-| row | limit | figure | corners |
+| row | limit | figure | run |
 |---|---|---|---|
-| function_tt, function | 0 bit errors | 0 of 768 bits read | tt, ss, ff, sf, fs |
-| access_time | <= 10 ns at ss, 0 and 70 C | 3.10 ns at 0 C, 3.06 ns at 70 C (2.09 ns at tt) | ss |
-| read_energy | <= 6 pJ at tt | 5.73 pJ | tt |
-| sa_offset_trimmed | <= 8 mV | missed: 13.42 mV (fs), 10.34 (ss), 8.94 (sf), 8.39 (ff), 4.52 (tt), worst of 20 samples | all five |
-| sa_offset_untrimmed | reported | -20.3 to +31.2 mV, 800 amplifiers | all five |
-| trim_headroom | >= 1 LSB | 6 LSB, smallest of 100 samples (fs) | all five |
-| read_snm | >= 100 mV | 155.5 mV, worst of 100 samples a corner (sf) | all five |
-| write_trip | >= 300 mV | 502.4 mV, worst of 100 samples a corner (fs) | all five |
-| retention_voltage (stretch) | <= 800 mV | 310.6 mV, worst of 20 samples a corner (ss) | all five |
-| standby | <= 1 uA at ff | 0.021 uA | ff |
-| ctrl_bench | 0 failures | 0 | logic |
-| ctrl_reset | 0 unknown outputs | 0 | logic |
-| bitline differential at SAE (no row) | | 1803 mV at tt, 1634 mV at ss 0 C, so full swing | tt, ss |
-| trim step (no row) | 3.2 to 4.5 mV aimed | 2.38 to 5.35 mV over 20 samples a corner, 2.64 (fs) to 5.19 mV (ff) on average | all five |
+| function (read bench) | every read right, Q at its level | all 16 bits of both timed reads at every corner | read, five corners |
+| read_swing_min, read_swing_max | 60 to 300 mV | 92.6 (ss 0 C) to 274 mV (ff 70 C), table below | read, five corners |
+| access_time | <= 10 ns at ss | 2.08 ns (0 C), 2.00 ns (70 C), 1.36 ns at tt | read, ss and tt |
+| read_energy | <= 6 pJ at tt | missed: 7.13 pJ at tt | read, tt 27 C |
+| bias_startup | <= 40 ns | 19.8 (ff) to 36.0 ns (sf), table below | bias, five corners |
+| trim step (amplifier alone) | 3.2 to 4.5 mV aimed | 5.19 to 7.29 mV over the corners and supply ends, 1.40x | sa_step development bench |
+| trim_step_drift | <= 8% | missed: -13.7% (sf) to +20.3% (fs) | sa_step development bench |
+| sa_offset_trimmed | <= 8 mV | missed: 7.2 mV at tt with no mismatch; with mismatch the bench stops (see below) | offset, tt |
+| function_tt, function (whole macro) | 0 bit errors | not yet run on this commit | macro |
+| read_snm, write_trip, retention, standby | | unchanged cells; CI run of c2f41b7: 155.5 mV, 502.4 mV, 310.6 mV, 0.021 uA | CI of c2f41b7 |
 
-After calibration every amplifier is within 2.9 mV at the supply where it calibrated. The
-offset bench then moves the supply to the other end of its range with the codes held, and
-there the trim step has grown by up to 56% (fs), so sa_offset_trimmed is missed. The last
-line of `signoff run` is SIGNOFF OPEN while `signoff/pending` holds rows: that one, the
-model, the controller's flow and leakage, the drawn slice, and a planted fault that the
-standby row does not catch.
+Swing at the far amplifier's own SAE and the read at each corner (schematic):
+
+| corner | bl_diff_mv at SAE | dl_diff_mv at the amplifier | low bitline stops at (mV below) | access_ns | energy_pj | SAE pulse (ns) |
+|---|---|---|---|---|---|---|
+| tt 27 C | 185.8 | 72.2 | 1234 | 1.36 | 7.13 | 6.25 |
+| ss 0 C | 92.6 | 30.7 | 1065 | 2.08 | 5.56 | 9.12 |
+| ss 70 C | 145 | 56.9 | 1000 | 2.00 | 5.87 | 9.09 |
+| ff 0 C | 248 | 98.4 | 1420 | 0.955 | 8.88 | 4.43 |
+| ff 70 C | 274.1 | 115 | 1355 | 0.999 | 9.15 | 4.83 |
+| sf 0 C | 110 | 36.7 | 1290 | 1.86 | 4.97 | 8.85 |
+| sf 70 C | 163.5 | 60.5 | 1230 | 1.77 | 5.49 | 8.60 |
+| fs 0 C | 132.1 | 51.2 | 986 | 1.73 | 5.64 | 7.41 |
+| fs 70 C | 165 | 71.3 | 920 | 1.72 | 5.93 | 7.58 |
+
+The tt row is from build/me/read_tt2 and the others from build/me/read5_CORNER, each
+run of the read bench alone. The bitlines split by 60 to 300 mV at every corner when SAE
+fires, and every read is right, so the amplifiers do decide on a small swing. The
+wordline cut still lands 0.4 to 0.6 ns after SAE and the low bitline falls about 1 V
+before it stops, which is most of the reason read energy misses its limit.
+
+The offset bench (build/me/off_tt_s2, tt, two mismatch samples) stops in the post,
+because VBN moved by 1% from one search cycle to the next (sample 1) and one
+amplifier's decision was not monotonic in its input (sample 2). Until that is fixed,
+sa_offset_trimmed, trim_headroom and sa_offset_untrimmed have no figure with mismatch,
+and all three are on `signoff/pending`.
+
+| corner | startup_ns | wake_ns | reference (uA) |
+|---|---|---|---|
+| tt | 24.9 | 24.8 | 3.61 |
+| ss | 34.7 | 34.7 | 2.07 |
+| ff | 19.8 | 19.8 | 5.36 |
+| sf | 36.0 | 36.1 | 2.11 |
+| fs | 28.1 | 28.0 | 2.64 |
+
+The bias figures come from the bias bench run alone at each corner on the same bias
+cell and amplifier (build/me/bias_CORNER).
 
 ## Pins
 
@@ -134,9 +161,10 @@ fresh clone.
 `.ci/run` installs its packages, builds, runs the tests and then `make signoff`, which runs
 as many ngspice jobs at once as the cores and memory allow (a whole-macro run takes about
 3.3 GB, so six on this 24 GB machine). On 8 cores the run of commit c2f41b7 took 62
-minutes and ended SIGNOFF OPEN, with every failing item on `signoff/pending`. That is
-twice the 30 minutes aimed at: the macro bench takes 20 to 24 minutes a corner, and the
-100 offset samples about 2 minutes each six at a time.
+minutes and ended SIGNOFF OPEN. With every trim leg a unit instance an offset sample now
+takes about 5 minutes alone instead of 84 s, so the 100 offset samples alone come to
+about 500 CPU-minutes and CI is expected to take about two hours on 8 cores. That is
+listed on `signoff/pending` with the bench's time.
 
 ## Layout of the repository
 
