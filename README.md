@@ -47,8 +47,8 @@ run of c2f41b7 and predate the rework.
 | read_energy | <= 6 pJ at tt | missed: 7.13 pJ at tt | read, tt 27 C |
 | bias_startup | <= 40 ns | 19.8 (ff) to 36.0 ns (sf), table below | bias, five corners |
 | trim step (amplifier alone) | 3.2 to 4.5 mV aimed | 5.19 to 7.29 mV over the corners and supply ends, 1.40x | sa_step development bench |
-| trim_step_drift | <= 8% | missed: -13.7% (sf) to +20.3% (fs) | sa_step development bench |
-| sa_offset_trimmed | <= 8 mV | missed: 7.2 mV at tt with no mismatch; with mismatch the bench stops (see below) | offset, tt |
+| trim_step_drift | <= 8% | missed: 10.2% at tt (offset bench, one sample); -13.7% (sf) to +20.3% (fs) on one amplifier | offset, tt; sa_step development bench |
+| sa_offset_trimmed | <= 8 mV | missed: 8.68 mV at tt (one sample), 7.2 mV with no mismatch | offset, tt |
 | function_tt, function (whole macro) | 0 bit errors | not yet run on this commit | macro |
 | read_snm, write_trip, retention, standby | | unchanged cells; CI run of c2f41b7: 155.5 mV, 502.4 mV, 310.6 mV, 0.021 uA | CI of c2f41b7 |
 
@@ -72,11 +72,11 @@ fires, and every read is right, so the amplifiers do decide on a small swing. Th
 wordline cut still lands 0.4 to 0.6 ns after SAE and the low bitline falls about 1 V
 before it stops, which is most of the reason read energy misses its limit.
 
-The offset bench (build/me/off_tt_s2, tt, two mismatch samples) stops in the post,
-because VBN moved by 1% from one search cycle to the next (sample 1) and one
-amplifier's decision was not monotonic in its input (sample 2). Until that is fixed,
-sa_offset_trimmed, trim_headroom and sa_offset_untrimmed have no figure with mismatch,
-and all three are on `signoff/pending`.
+The offset bench ran two mismatch samples at tt (build/me/off_tt_s2b). Sample 2 ran
+through: trimmed_mv 8.68 mV, a step of 7.1 to 8.6 mV that drifts by 10.2% between
+1.62 and 1.98 V, 14 LSB of headroom and raw offsets of -17.8 to +13.5 mV. Sample 1
+stops in the post on a search whose decisions are not monotonic, so sa_offset_trimmed,
+trim_headroom, sa_offset_untrimmed and trim_step_drift are on `signoff/pending`.
 
 | corner | startup_ns | wake_ns | reference (uA) |
 |---|---|---|---|
