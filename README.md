@@ -35,7 +35,7 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 Every figure below comes from the schematic netlists with estimated wire loads; no block is
 drawn or extracted yet, and there is no model yet. The rows that the small-swing read and
 the biased amplifier touch come from single-bench runs (`signoff sim signoff/elvore.toml
-BENCH --corner C`) of the circuits of commit ede5736, with the run folder named in each
+BENCH --corner C`) of the circuits of commit ede5736 (the offset bench as of 08afc8f), with the run folder named in each
 row. CI on a clean clone has not been run on this commit; the other rows are from the CI
 run of c2f41b7 and predate the rework.
 
