@@ -81,3 +81,5 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 **Read energy rose past its limit (three attempts).** With the small-swing read in place the read bench gave 7.39 pJ at tt on the first-cut amplifier and 7.13 pJ on the amplifier that stands, against 6 pJ (5.73 pJ in the first landing). Integrating the supply charge over parts of the cycle (development run of the read bench at tt) put 0.45 pC in the clock edge and decode, 1.22 pC in the 1.3 ns around SAE, 1.10 pC in the next 8 ns, where the amplifiers return to precharge, and 0.88 pC in the precharge after the clock fall, while the bias draws 3.9 uA throughout. The bitlines are not the main cost. The integrating nodes X and Y carry the pair, the latch and 31 leg drains on each side, and the low bitline still falls about 1.2 V because the cut lands late. Legs of 0.42/1.0 um raised the firing charge to 2.12 pC (8.84 pJ). One-unit legs (8-4-2-1 with a two-unit half leg) and a reference pfet of 0.42/8 um brought it to 6.33 pJ, but that bias did not settle within the window at ss and the one-unit step was 2.26 mV with a drift of -15.6% at tt (amplifier step bench), and the offset bench read its ±8 step with the wrong sign, so the 16-8-4-2 legs and the 0.42/3 um reference stand and read_energy stays on signoff/pending.
 
 **The whole macro read nothing at a loose tolerance.** After the rework the macro bench read 0x30 in every cycle at tt (366 of 768 bits wrong), while the read bench read every bit. The read bench run with the macro's settings showed why: at reltol = 2e-3 no Q moved, at the default tolerance with the same 20 ns step limit every read was right. The macro bench now keeps the default tolerance.
+
+**The last read of the macro sequence failed at ff.** With the small-swing read the macro bench read every bit at tt (build/me/macro_tt3) but 3 of 768 wrong at ff (build/me/macro_ff): the read of word 30 right after a write of word 31, in the same row, gave 0xff against 0x3e, so bits 0, 6 and 7 kept the previous read's ones. The read bench, which reads word 31 after a read of word 29, reads every bit at ff. The cause is not found yet, so function stays on signoff/pending.
