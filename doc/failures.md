@@ -56,7 +56,7 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **An offset sample now takes about five minutes.** With every trim leg a unit instance the eight amplifiers hold about 900 of the bench's 1600 kit devices, and ngspice spends about 63 s expanding them before the transient starts (200 nfets take 1.1 s and 800 take 11.5 s, so the cost grows faster than the count). Each 100 ns cycle then costs about 3 s. The 60 s budget is missed and stays on signoff/pending.
 
-**The offset post stopped on mismatch samples.** With mismatch at tt the post stopped in both samples (build/me/off_tt_s2). In sample 1 VBN, taken at each SAE's half-supply crossing, moved between 1.158 and 1.171 V within one search, over the 1% that the post allows. That instant lies inside the kick that every SAE gives VBN through the tail sources (about 100 mV), so the bench now takes VBN 0.2 ns ahead of SAE. A second search stopped because its first cycle, the first after the codes moved to +8, read zero at 69.19 mV while every later cycle read one down to 68.80 mV (development run with a stiffer bias), so each search now opens with one cycle that is not recorded. With both changes sample 2 ran through (build/me/off_tt_s2b): trimmed_mv 8.68 mV, step 7.1 to 8.6 mV, drift 10.2%, headroom 14 LSB, raw offsets -17.8 to +13.5 mV. Sample 1 still stops, on a search at code -8 and 1.98 V where one cycle read zero at -82.2 mV between two that read one at -81.6 and -83.0 mV. The SAR codes also sit one step from the best static code in places (amplifier 1 of sample 2 holds 0 with 13.45 mV of raw offset, where -1 is best), so calibration and the bench's searches do not yet see the same threshold.
+**The offset post stopped on mismatch samples.** With mismatch at tt the post stopped in both samples (build/me/off_tt_s2). In sample 1 VBN, taken at each SAE's half-supply crossing, moved between 1.158 and 1.171 V within one search, over the 1% that the post allows. That instant lies inside the kick that every SAE gives VBN through the tail sources (about 100 mV), so the bench now takes VBN 0.2 ns ahead of SAE. A second search stopped because its first cycle, the first after the codes moved to +8, read zero at 69.19 mV while every later cycle read one down to 68.80 mV (development run with a stiffer bias), so each search now opens with one cycle that is not recorded. With both changes sample 2 ran through (build/me/off_tt_s2b): trimmed_mv 8.68 mV, step 7.1 to 8.6 mV, drift 10.2%, headroom 14 LSB, raw offsets -17.8 to +13.5 mV. Sample 1 still stops, on a search at code -8 and 1.98 V where one cycle read zero at -82.2 mV between two that read one at -81.6 and -83.0 mV. At fs both samples stop the same way (build/me/off_fs_s2), in sample 1 on a search at code +8 and 1.98 V where 64.69 mV read one and 64.77 mV read zero, 0.08 mV apart, which is finer than the bench's decisions repeat, so the last bisection steps are too fine for the post's monotonic check. The SAR codes also sit one step from the best static code in places (amplifier 1 of sample 2 holds 0 with 13.45 mV of raw offset, where -1 is best), so calibration and the bench's searches do not yet see the same threshold.
 
 ## Timing
 
