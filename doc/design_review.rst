@@ -124,7 +124,7 @@ is a later part says so, and that part is on signoff/pending.
    * - L2
      - Read energy had 4.5% margin on the schematic, with full-swing bitlines and fixed gate loads on X and Y.
      - High
-     - The wordline cut of L1, no load on X and Y, and an SAE pulse that returns the amplifier to precharge once the output latch holds. The cut still lands 0.4 to 0.6 ns after SAE, so the low bitline stops near 0.6 V rather than near the swing at SAE.
+     - The wordline cut of L1, no load on X and Y, and an SAE pulse that returns the amplifier to precharge once the output latch holds. The cut still lands 0.4 to 0.6 ns after SAE, so the low bitline stops near 0.6 V rather than near the swing at SAE, and the biased amplifiers' firing and precharge cost about 2.3 pC a read. Read energy came to 7.13 pJ at tt, over its limit, after three attempts, so the case stays open and read_energy is listed.
      - read bench energy_pj at tt (schematic); the extracted figure comes with the drawn slice (listed)
    * - L3
      - The trim legs were gate capacitors on X and Y, not the specified current legs.
