@@ -49,7 +49,7 @@ run of c2f41b7 and predate the rework.
 | trim step (amplifier alone) | 3.2 to 4.5 mV aimed | 5.19 to 7.29 mV over the corners and supply ends, 1.40x | sa_step development bench |
 | trim_step_drift | <= 8% | missed: 10.2% at tt (offset bench, one sample); -13.7% (sf) to +20.3% (fs) on one amplifier | offset, tt; sa_step development bench |
 | sa_offset_trimmed | <= 8 mV | missed: 8.68 mV at tt (one sample), 7.2 mV with no mismatch | offset, tt |
-| function_tt, function (whole macro) | 0 bit errors | 0 of 768 bits at tt (build/me/macro_tt3) and ss (build/me/macro_ss2); missed at ff, 3 bits in the last read (build/me/macro_ff); sf and fs not run to the end | macro |
+| function_tt, function (whole macro) | 0 bit errors | 0 of 768 bits at tt, ss, sf and fs (build/me/macro_tt3, macro_ss2, macro_sf, macro_fs); missed at ff, 3 bits in the last read (build/me/macro_ff) | macro |
 | read_snm, write_trip, retention, standby | | unchanged cells; CI run of c2f41b7: 155.5 mV, 502.4 mV, 310.6 mV, 0.021 uA | CI of c2f41b7 |
 
 Swing at the far amplifier's own SAE and the read at each corner (schematic):
