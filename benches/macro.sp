@@ -3,7 +3,7 @@
 * default: at 2e-3 no amplifier fired in a read, while the read bench at the default read
 * every bit.
 .options klu
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/netlist/array.spice"
 .include "$ROOT/netlist/colslice.spice"
 .include "$ROOT/netlist/core.spice"

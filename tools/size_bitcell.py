@@ -19,7 +19,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from elvore.waveform import WrdataError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+# the kit from PDK_ROOT, as signoff finds it
+LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = ROOT / "signoff" / "elvore.limits.toml"
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 

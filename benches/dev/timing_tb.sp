@@ -2,7 +2,7 @@
 * Run from the repository root with ngspice -b. Another corner changes the .lib
 * section, .temp and vdd below (ss 0 C 1.62 V, ff 70 C 1.98 V).
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 * This deck runs outside signoff, so it sets its own supply and wire scale.
