@@ -173,10 +173,8 @@ def main():
 
     benches = pathlib.Path(args.benches)
     benches.mkdir(parents=True, exist_ok=True)
-    # the macro bench counts bit errors over 200 cycles, so it takes longer steps
-    (benches / "macro_stimulus.spice").write_text(
-        stimulus.stimulus(stimulus.macro_sequence(), "macro bench", step_limit_ns=20)
-    )
+    # A 20 ns step limit let the last read at ff go wrong, so the macro bench keeps 5 ns
+    (benches / "macro_stimulus.spice").write_text(stimulus.stimulus(stimulus.macro_sequence(), "macro bench"))
     (benches / "read_stimulus.spice").write_text(stimulus.stimulus(stimulus.read_sequence(), "read bench"))
     (benches / "standby_stimulus.spice").write_text(
         stimulus.stimulus(stimulus.standby_sequence(), "standby bench", settle_ns=STANDBY_SETTLE_NS)

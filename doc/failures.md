@@ -82,4 +82,4 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **The whole macro read nothing at a loose tolerance.** After the rework the macro bench read 0x30 in every cycle at tt (366 of 768 bits wrong), while the read bench read every bit. The read bench run with the macro's settings showed why: at reltol = 2e-3 no Q moved, at the default tolerance with the same 20 ns step limit every read was right. The macro bench now keeps the default tolerance.
 
-**The last read of the macro sequence failed at ff.** With the small-swing read the macro bench read every bit at tt (build/me/macro_tt3) but 3 of 768 wrong at ff (build/me/macro_ff): the read of word 30 right after a write of word 31, in the same row, gave 0xff against 0x3e, so bits 0, 6 and 7 kept the previous read's ones. Q after that read equals the previous read's 0xff in every bit. In the saved waveforms most bits of Q fell to about 0 V 0.9 ns after the clock rise and were back at the supply 1.6 ns later, as if every amplifier had settled on one after a slow start, which is what equal bitlines would give. The same cycles in the read bench at ff 70 C (write word 31 and word 30, read 31, write 0x1f to 31, read 30, development run) read 0xff, 0x3e and 0x1f as they should. The failing read is the last cycle of the macro run, 95 ns before its end. The cause is not found yet, so function stays on signoff/pending.
+**The last read of the macro sequence failed at ff.** With the small-swing read the macro bench read every bit at tt (build/me/macro_tt3) but 3 of 768 wrong at ff (build/me/macro_ff): the read of word 30 right after a write of word 31, in the same row, gave 0xff against 0x3e, so bits 0, 6 and 7 kept the previous read's ones. Q after that read equals the previous read's 0xff in every bit. In the saved waveforms most bits of Q fell to about 0 V 0.9 ns after the clock rise and were back at the supply 1.6 ns later, as if every amplifier had settled on one after a slow start, which is what equal bitlines would give. The same cycles in the read bench at ff 70 C (write word 31 and word 30, read 31, write 0x1f to 31, read 30, development run) read 0xff, 0x3e and 0x1f as they should. The failing read is the last cycle of the macro run, 95 ns before its end. The cause was the macro bench's 20 ns step limit. The same bench at ff with a 5 ns limit read all 768 bits right, both with trtol at 7 (26 min, development run build/dbg/macro_ff in a scratch clone) and at XSPICE's 1 (53 min). The read bench, which passed, always used 5 ns. The macro bench now keeps the 5 ns limit and trtol at 7.
