@@ -29,10 +29,10 @@ SPAN_CODE = 8
 
 # Bisection steps, and half-widths in fF of PCH_N coupling onto one bitline around each
 # search's predicted threshold
-STEPS = {ZERO: 8, HELD: 7, OTHER_SUPPLY: 7, FAR_PLUS: 7, FAR_MINUS: 6, NEAR_HELD: 7, NEAR_PLUS: 7, NEAR_MINUS: 6,
+STEPS = {ZERO: 8, HELD: 6, OTHER_SUPPLY: 5, FAR_PLUS: 7, FAR_MINUS: 6, NEAR_HELD: 5, NEAR_PLUS: 6, NEAR_MINUS: 5,
          BELOW: 5, ABOVE: 5}
-WINDOW = {ZERO: 2.5, HELD: 1.0, OTHER_SUPPLY: 1.0, NEAR_HELD: 1.0, FAR_PLUS: 1.5, FAR_MINUS: 0.8, NEAR_PLUS: 1.2, NEAR_MINUS: 0.8,
-          BELOW: 0.4, ABOVE: 0.4}
+WINDOW = {ZERO: 2.5, HELD: 0.5, OTHER_SUPPLY: 0.25, NEAR_HELD: 0.25, FAR_PLUS: 1.5, FAR_MINUS: 0.8, NEAR_PLUS: 0.6,
+          NEAR_MINUS: 0.4, BELOW: 0.4, ABOVE: 0.4}
 
 # step in fF, where the held code is too near zero to give one
 STEP_GUESS = 0.2
@@ -111,6 +111,7 @@ class Search:
 @dataclass
 class Cycle:
     start: float
+    sense: float
     rise: float
     fall: float
     read: float
@@ -155,7 +156,7 @@ def read_log(path):
                 if sign not in (0, 1) or not 0 <= magnitude <= FULL_SCALE:
                     raise ValueError("code out of range")
                 run.codes[amplifier] = (sign, magnitude)
-            elif words[0] == "offset_cycle" and len(words) == 9:
+            elif words[0] == "offset_cycle" and len(words) == 10:
                 search, step = (int(float(word)) for word in words[1:3])
                 if (search, step) in run.cycles:
                     raise ValueError("cycle repeated")
@@ -197,7 +198,7 @@ def check_cycles(run, search, supply):
         cycle = run.cycles.get((search, step))
         if cycle is None:
             raise OffsetError(f"search {search}: no timing for cycle {step}")
-        if not cycle.start < cycle.rise < cycle.fall < cycle.read:
+        if not cycle.start < cycle.sense < cycle.rise < cycle.fall < cycle.read:
             raise OffsetError(f"search {search}, cycle {step}: SAE did not rise and fall before Q was read")
         if cycle.wordline > 0.1 * supply:
             raise OffsetError(f"search {search}, cycle {step}: WLEN rose to {cycle.wordline:.3g} V in a calibration cycle")

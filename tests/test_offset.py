@@ -115,7 +115,7 @@ def test_log_worst_values_in_the_other_amplifier_order():
 @pytest.mark.parametrize("name", [
     "offset_never_flips.log", "offset_garbled.log", "offset_not_ready.log", "offset_truncated.log",
     "offset_wrong_line.log", "offset_sae_late.log", "offset_wordline.log", "offset_undecided.log",
-    "offset_bias_settling.log", "offset_q_disagrees.log",
+    "offset_bias_settling.log", "offset_q_disagrees.log", "offset_unsensed.log",
 ])
 def test_bad_logs_fail(name):
     with pytest.raises(OffsetError):

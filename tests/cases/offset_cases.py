@@ -94,20 +94,21 @@ def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undeci
     return out
 
 
-def cycles(search, start, supply, late=False, wordline=False, settling=False):
+def cycles(search, start, supply, late=False, wordline=False, settling=False, unsensed=False):
     out = []
     for step in range(STEPS[search]):
         begin = start + step * PERIOD
+        sense = -1 if unsensed and step == 3 else begin + 1.6e-9
         fall = begin + (46e-9 if late and step == 1 else 11.8e-9)
         level = 0.9 * supply if wordline and step == 2 else 4e-4
         bias = 0.72 * (0.97 if settling and step == 0 else 1.0)
-        out.append(f"offset_cycle {search} {step} {begin:.6e} {begin + 1.7e-9:.6e} {fall:.6e} {begin + 45e-9:.6e} "
-                   f"{level:.6e} {bias:.6e}")
+        out.append(f"offset_cycle {search} {step} {begin:.6e} {sense:.6e} {begin + 1.7e-9:.6e} {fall:.6e} "
+                   f"{begin + 45e-9:.6e} {level:.6e} {bias:.6e}")
     return out
 
 
 def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False, wrong_line=None, late=False, wordline=False,
-        undecided=None, settling=False):
+        undecided=None, settling=False, unsensed=False):
     out = ["Circuit: elvore offset testbench", f"offset_ready {ready:.6e} {SUPPLY}"]
     for index, (sign, magnitude, *_rest) in enumerate(amplifiers):
         out.append(f"offset_code {index} {sign} {magnitude}")
@@ -115,7 +116,7 @@ def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False, wrong_line=Non
     for search, _ in PHASES:
         entries = [truth(search, amplifier) for amplifier in amplifiers]
         out += cycles(search, start, entries[0][2], late=late and search == HELD, wordline=wordline and search == ZERO,
-                      settling=settling and search == NEAR_HELD)
+                      settling=settling and search == NEAR_HELD, unsensed=unsensed and search == FAR_PLUS)
         for index, (code, sign, supply, _) in enumerate(entries):
             shown = code + 1 if wrong_line == (search, index) else code
             out.append(f"offset_lines {search} {index} {lines(shown, sign, supply, int(search != ZERO))}")
@@ -142,6 +143,7 @@ def main():
     (HERE / "offset_undecided_near.log").write_text(log(AMPLIFIERS, undecided=((FAR_MINUS, 6), "near")))
     (HERE / "offset_q_disagrees.log").write_text(log(AMPLIFIERS, undecided=((ZERO, 3), "q_far")))
     (HERE / "offset_bias_settling.log").write_text(log(AMPLIFIERS, settling=True))
+    (HERE / "offset_unsensed.log").write_text(log(AMPLIFIERS, unsensed=True))
     full = log(AMPLIFIERS).splitlines(keepends=True)
     (HERE / "offset_truncated.log").write_text("".join(full[: len(full) * 3 // 5]))
 
