@@ -198,7 +198,7 @@ def check_cycles(run, search, supply):
         cycle = run.cycles.get((search, step))
         if cycle is None:
             raise OffsetError(f"search {search}: no timing for cycle {step}")
-        if not cycle.start < cycle.sense < cycle.rise < cycle.fall < cycle.read:
+        if not cycle.start < cycle.sense <= cycle.rise < cycle.fall < cycle.read:
             raise OffsetError(f"search {search}, cycle {step}: SAE did not rise and fall before Q was read")
         if cycle.wordline > 0.1 * supply:
             raise OffsetError(f"search {search}, cycle {step}: WLEN rose to {cycle.wordline:.3g} V in a calibration cycle")

@@ -38,7 +38,9 @@ ALTER_AT = 60.0          # ns into a search cycle: codes and caps change, with p
 MOVE_GAP = 300.0         # ns
 # Every cycle of a search is recorded, the first one too. Its decision once read 0.4 mV off
 # the rest, but only while the differential was read at SAE's midpoint (see SENSE_LEVEL).
-# SAE's level, as a fraction of the supply, at which the bitline differential is read
+
+# SAE's level, as a fraction of the supply, at which the bitline differential is read (0.5
+# reads it at the midpoint, as the bench did before)
 SENSE_LEVEL = 0.1
 EDGE = 0.15              # ns, every source edge
 
