@@ -10,7 +10,7 @@ AMPLIFIERS = 8
 FULL_SCALE = 15
 
 # Searches the testbench runs, by the number it prints
-HELD, ZERO, BELOW, ABOVE, OTHER_SUPPLY, FAR_PLUS, FAR_MINUS, NEAR_PLUS, NEAR_MINUS, NEAR_HELD = range(10)
+HELD, ZERO, OTHER_SUPPLY, FAR_SPAN, NEAR_HELD, NEAR_SPAN = range(6)
 
 # Supplies: the corner's own, where the controller calibrates, the far end of the range
 # from it, and the near end (1.62 V at tt)
@@ -19,20 +19,18 @@ CALIBRATION, FAR, NEAR = "calibration", "far", "near"
 # Order of the searches and the supply of each
 PHASES = [
     (ZERO, CALIBRATION), (HELD, CALIBRATION),
-    (OTHER_SUPPLY, FAR), (FAR_PLUS, FAR), (FAR_MINUS, FAR),
-    (NEAR_HELD, NEAR), (NEAR_PLUS, NEAR), (NEAR_MINUS, NEAR),
-    (BELOW, CALIBRATION), (ABOVE, CALIBRATION),
+    (OTHER_SUPPLY, FAR), (FAR_SPAN, FAR),
+    (NEAR_HELD, NEAR), (NEAR_SPAN, NEAR),
 ]
 
-# The step is taken between codes -8 and +8 at both ends of the supply range
+# The step at each end of the supply range is taken between the held code and the code
+# SPAN_CODE steps across zero from it, so the span is never shorter than SPAN_CODE steps.
 SPAN_CODE = 8
 
 # Bisection steps, and half-widths in fF of PCH_N coupling onto one bitline around each
 # search's predicted threshold
-STEPS = {ZERO: 8, HELD: 6, OTHER_SUPPLY: 5, FAR_PLUS: 7, FAR_MINUS: 6, NEAR_HELD: 5, NEAR_PLUS: 6, NEAR_MINUS: 5,
-         BELOW: 5, ABOVE: 5}
-WINDOW = {ZERO: 2.5, HELD: 0.5, OTHER_SUPPLY: 0.25, NEAR_HELD: 0.25, FAR_PLUS: 1.5, FAR_MINUS: 0.8, NEAR_PLUS: 0.6,
-          NEAR_MINUS: 0.4, BELOW: 0.4, ABOVE: 0.4}
+STEPS = {ZERO: 8, HELD: 6, OTHER_SUPPLY: 5, FAR_SPAN: 7, NEAR_HELD: 5, NEAR_SPAN: 6}
+WINDOW = {ZERO: 2.5, HELD: 0.5, OTHER_SUPPLY: 0.25, NEAR_HELD: 0.25, FAR_SPAN: 1.5, NEAR_SPAN: 0.6}
 
 # step in fF, where the held code is too near zero to give one
 STEP_GUESS = 0.2
@@ -131,6 +129,12 @@ class Run:
 
 def signed_code(sign, magnitude):
     return magnitude if sign else -magnitude
+
+
+def span_code(sign, magnitude):
+    """Code and sign SPAN_CODE steps across zero from the held code, for the step."""
+    held = signed_code(sign, magnitude) + (0.5 if sign else -0.5)
+    return (SPAN_CODE, 1) if held < 0 else (-SPAN_CODE, 0)
 
 
 def position(search):
@@ -275,47 +279,43 @@ def figures(run):
         check_cycles(run, search, run.searches[search, 0].supply)
 
     # which of the two ends is the low one
-    low, high = sorted(((FAR_MINUS, FAR_PLUS), (NEAR_MINUS, NEAR_PLUS)), key=lambda pair: run.searches[pair[0], 0].supply)
+    ends = {FAR: (OTHER_SUPPLY, FAR_SPAN), NEAR: (NEAR_HELD, NEAR_SPAN)}
+    low, high = sorted(ends.values(), key=lambda pair: run.searches[pair[0], 0].supply)
     if not run.searches[low[0], 0].supply < run.searches[high[0], 0].supply:
         raise OffsetError("the step was taken at one supply only")
 
     def step(pair, amplifier):
-        minus, plus = (run.searches[search, amplifier] for search in pair)
-        span = position(plus) - position(minus)
-        if span <= 0:
-            raise OffsetError(f"amplifier {amplifier}: codes {minus.code} and {plus.code} for the step")
-        value = (offsets[pair[1], amplifier] - offsets[pair[0], amplifier]) / span
+        first, second = sorted(pair, key=lambda search: position(run.searches[search, amplifier]))
+        span = position(run.searches[second, amplifier]) - position(run.searches[first, amplifier])
+        if span < SPAN_CODE:
+            raise OffsetError(f"amplifier {amplifier}: the step spans {span:g} codes")
+        value = (offsets[second, amplifier] - offsets[first, amplifier]) / span
         if value <= 0:
             raise OffsetError(f"amplifier {amplifier}: the trim step has the wrong sign ({value * 1e3:.3f} mV)")
         return value
 
-    raw, trimmed, headroom, steps, held_steps, drifts, details = [], [], [], [], [], [], []
+    raw, trimmed, headroom, steps, drifts, details = [], [], [], [], [], []
     for amplifier in range(AMPLIFIERS):
         sign, magnitude = run.codes[amplifier]
         held = signed_code(sign, magnitude)
         for search in (HELD, OTHER_SUPPLY, NEAR_HELD):
             if (run.searches[search, amplifier].code, run.searches[search, amplifier].sign) != (held, sign):
                 raise OffsetError(f"amplifier {amplifier} was searched at another code than it holds")
-        below, above = run.searches[BELOW, amplifier].code, run.searches[ABOVE, amplifier].code
-        if above <= below:
-            raise OffsetError(f"amplifier {amplifier}: codes {below} and {above} around the held one")
-        local = step((BELOW, ABOVE), amplifier)
+        for search in (FAR_SPAN, NEAR_SPAN):
+            if (run.searches[search, amplifier].code, run.searches[search, amplifier].sign) != span_code(sign, magnitude):
+                raise OffsetError(f"amplifier {amplifier}: search {search} ran at another code than the span's")
         step_low, step_high = step(low, amplifier), step(high, amplifier)
 
-        static = min(((below, BELOW), (held, HELD), (above, ABOVE)), key=lambda pair: abs(offsets[pair[1], amplifier]))[0]
         raw.append(offsets[ZERO, amplifier])
         trimmed.append(max(abs(offsets[search, amplifier]) for search in (HELD, OTHER_SUPPLY, NEAR_HELD)))
         headroom.append(FULL_SCALE - magnitude)
         steps += [step_low, step_high]
-        held_steps.append(local)
         drifts.append(abs(step_high / step_low - 1))
         details += [
             (f"sar_code_{amplifier}", held),
-            (f"static_code_{amplifier}", static),
             (f"held_mv_{amplifier}", offsets[HELD, amplifier] * 1e3),
             (f"other_supply_mv_{amplifier}", offsets[OTHER_SUPPLY, amplifier] * 1e3),
             (f"near_supply_mv_{amplifier}", offsets[NEAR_HELD, amplifier] * 1e3),
-            (f"lsb_mv_{amplifier}", local * 1e3),
             (f"lsb_low_mv_{amplifier}", step_low * 1e3),
             (f"lsb_high_mv_{amplifier}", step_high * 1e3),
         ]
@@ -324,7 +324,7 @@ def figures(run):
     rows += [
         ("trimmed_mv", worst_magnitude(trimmed) * 1e3),
         ("trim_headroom_lsb", min(headroom)),
-        ("lsb_mv", sum(held_steps) / len(held_steps) * 1e3),
+        ("lsb_mv", sum(steps) / len(steps) * 1e3),
         ("lsb_min_mv", min(steps) * 1e3),
         ("lsb_max_mv", max(steps) * 1e3),
         ("lsb_drift_pct", max(drifts) * 100),

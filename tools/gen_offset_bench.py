@@ -10,8 +10,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import gen_netlists  # noqa: E402
 from elvore.offset import (  # noqa: E402
-    ABOVE, BELOW, CALIBRATION, FAR, FAR_MINUS, FAR_PLUS, FULL_SCALE, HELD, NEAR, NEAR_MINUS,
-    NEAR_HELD, NEAR_PLUS, OTHER_SUPPLY, PHASES, SPAN_CODE, STEP_GUESS, STEPS, WINDOW, ZERO,
+    CALIBRATION, FAR, FAR_SPAN, HELD, NEAR, NEAR_HELD, NEAR_SPAN, OTHER_SUPPLY, PHASES, SPAN_CODE,
+    STEP_GUESS, STEPS, WINDOW, ZERO,
 )
 
 AMPLIFIERS = 8
@@ -259,39 +259,21 @@ def prologue(search):
     out = []
     for a in range(AMPLIFIERS):
         if search in (HELD, OTHER_SUPPLY, NEAR_HELD):
-            code, sign = f"ch{a}", f"sg{a}"
+            out += [f"let c{a} = ch{a}\n", f"let s{a} = sg{a}\n"]
         elif search == ZERO:
-            code, sign = "0", "0"
-        elif search == BELOW:
-            code, sign = f"vm{a}", f"sm{a}"
-        elif search == ABOVE:
-            code, sign = f"vp{a}", f"sp{a}"
-        elif search in (FAR_PLUS, NEAR_PLUS):
-            code, sign = str(SPAN_CODE), "1"
+            out += [f"let c{a} = 0\n", f"let s{a} = 0\n"]
         else:
-            code, sign = str(-SPAN_CODE), "0"
-        out += [f"let c{a} = {code}\n", f"let s{a} = {sign}\n"]
+            out += [f"let s{a} = ph{a} lt 0\n", f"let c{a} = {2 * SPAN_CODE}*s{a} - {SPAN_CODE}\n"]
 
-        plus = SPAN_CODE + 0.5
         if search in (HELD, ZERO):
             centre = "0"
         elif search in (OTHER_SUPPLY, NEAR_HELD):
             centre = f"th{HELD}_{a}"
-        elif search == FAR_PLUS:
+        elif search == FAR_SPAN:
             out.append(guess(a))
-            centre = f"th{ZERO}_{a} + {plus:g}*sa{a}"
-        elif search == FAR_MINUS:
-            # The two signs steer different legs, so their steps differ. The window is
-            # mirrored about code zero, moved by the shift of the held threshold with the supply.
-            centre = f"2*(th{ZERO}_{a} + th{OTHER_SUPPLY}_{a} - th{HELD}_{a}) - th{FAR_PLUS}_{a}"
-        elif search == NEAR_PLUS:
-            centre = f"th{FAR_PLUS}_{a} + th{NEAR_HELD}_{a} - th{OTHER_SUPPLY}_{a}"
-        elif search == NEAR_MINUS:
-            centre = f"th{FAR_MINUS}_{a} + th{NEAR_HELD}_{a} - th{OTHER_SUPPLY}_{a}"
+            centre = f"th{ZERO}_{a} + th{OTHER_SUPPLY}_{a} - th{HELD}_{a} + (c{a} + s{a} - 0.5)*sa{a}"
         else:
-            out.append(f"let sq{a} = ((th{FAR_PLUS}_{a} - th{FAR_MINUS}_{a}) + (th{NEAR_PLUS}_{a} - th{NEAR_MINUS}_{a}))/{4 * plus:g}\n")
-            position = f"pm{a}" if search == BELOW else f"pp{a}"
-            centre = f"th{HELD}_{a} + ({position} - ph{a})*sq{a}"
+            centre = f"th{FAR_SPAN}_{a} + th{NEAR_HELD}_{a} - th{OTHER_SUPPLY}_{a}"
         out += [f"let lo{a} = {centre} - {WINDOW[search]:g}\n", f"let hi{a} = {centre} + {WINDOW[search]:g}\n"]
     return out
 
@@ -301,9 +283,8 @@ def control():
     plan = searches()
     persistent = ["vs", "cf", "n", "nsteps", "base", "tstop", "tread", "level", "m", "fv"]
     for a in range(AMPLIFIERS):
-        persistent += [f"{name}{a}" for name in ("sg", "mg", "ch", "ph", "c", "s", "vm", "sm", "vp", "sp",
-                                                 "pm", "pp", "lo", "hi", "mid", "sa")]
-        persistent += [f"sq{a}"] + [f"th{search}_{a}" for search, _ in plan]
+        persistent += [f"{name}{a}" for name in ("sg", "mg", "ch", "ph", "c", "s", "lo", "hi", "mid", "sa")]
+        persistent += [f"th{search}_{a}" for search, _ in plan]
     saves = ["vdd", "vbn", "half", "sae", "wlen", "we", "call"] + [f"t{i}" for i in range(AMPLIFIERS * TRIM_BITS)]
     for a in range(AMPLIFIERS):
         saves += [f"q{a}", f"xs{a}.dl", f"xs{a}.dlb", f"xs{a}.out", f"xs{a}.outb"]
@@ -333,7 +314,7 @@ def control():
         "let level = vdd_v\n",
         "echo offset_ready $&ready_v $&vdd_v\n",
         "\n",
-        "* Held codes, bit 4 the sign, and the trial codes beside them; at zero the sign is kept\n",
+        "* Held codes, bit 4 the sign\n",
     ]
     for a in range(AMPLIFIERS):
         for bit in range(TRIM_BITS):
@@ -343,12 +324,6 @@ def control():
             f"let mg{a} = 8*(t3_{a} gt vdd_v/2) + 4*(t2_{a} gt vdd_v/2) + 2*(t1_{a} gt vdd_v/2) + (t0_{a} gt vdd_v/2)\n",
             f"let ch{a} = (2*sg{a} - 1)*mg{a}\n",
             f"let ph{a} = ch{a} + sg{a} - 0.5\n",
-            f"let vm{a} = ch{a} - 1 + (ch{a} eq -{FULL_SCALE})\n",
-            f"let vp{a} = ch{a} + 1 - (ch{a} eq {FULL_SCALE})\n",
-            f"let sm{a} = (vm{a} gt 0) + (vm{a} eq 0)*sg{a}\n",
-            f"let sp{a} = (vp{a} gt 0) + (vp{a} eq 0)*sg{a}\n",
-            f"let pm{a} = vm{a} + sm{a} - 0.5\n",
-            f"let pp{a} = vp{a} + sp{a} - 0.5\n",
             f"echo offset_code {a} $&sg{a} $&mg{a}\n",
         ]
     out += [

@@ -6,8 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from elvore.offset import (  # noqa: E402  (the bench's searches)
-    ABOVE, BELOW, FAR_MINUS, FAR_PLUS, HELD, NEAR_HELD, NEAR_MINUS, NEAR_PLUS, OTHER_SUPPLY, PHASES, SPAN_CODE, STEPS,
-    WINDOW, ZERO,
+    FAR_SPAN, HELD, NEAR_HELD, NEAR_SPAN, OTHER_SUPPLY, PHASES, STEPS, WINDOW, ZERO, span_code,
 )
 
 HERE = Path(__file__).parent
@@ -38,11 +37,6 @@ def position(code, sign):
     return code + (0.5 if sign else -0.5)
 
 
-def neighbour(code, sign, offset):
-    other = code + offset
-    return other, (1 if other > 0 else (sign if other == 0 else 0))
-
-
 def truth(search, amplifier):
     """Code, sign, supply and threshold in mV of one search of one amplifier."""
     sign, magnitude, raw, held, other, near, step, step_low, step_high = amplifier
@@ -56,11 +50,8 @@ def truth(search, amplifier):
         return code, sign, FAR_SUPPLY, other
     if search == NEAR_HELD:
         return code, sign, NEAR_SUPPLY, near
-    if search in (BELOW, ABOVE):
-        trial, trial_sign = neighbour(code, sign, -1 if search == BELOW else 1)
-        return trial, trial_sign, SUPPLY, held + (position(trial, trial_sign) - here) * step
-    trial, trial_sign = (SPAN_CODE, 1) if search in (FAR_PLUS, NEAR_PLUS) else (-SPAN_CODE, 0)
-    if search in (FAR_PLUS, FAR_MINUS):
+    trial, trial_sign = span_code(sign, magnitude)
+    if search == FAR_SPAN:
         return trial, trial_sign, FAR_SUPPLY, other + (position(trial, trial_sign) - here) * step_high
     return trial, trial_sign, NEAR_SUPPLY, near + (position(trial, trial_sign) - here) * step_low
 
@@ -116,7 +107,7 @@ def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False, wrong_line=Non
     for search, _ in PHASES:
         entries = [truth(search, amplifier) for amplifier in amplifiers]
         out += cycles(search, start, entries[0][2], late=late and search == HELD, wordline=wordline and search == ZERO,
-                      settling=settling and search == NEAR_HELD, unsensed=unsensed and search == FAR_PLUS)
+                      settling=settling and search == NEAR_HELD, unsensed=unsensed and search == FAR_SPAN)
         for index, (code, sign, supply, _) in enumerate(entries):
             shown = code + 1 if wrong_line == (search, index) else code
             out.append(f"offset_lines {search} {index} {lines(shown, sign, supply, int(search != ZERO))}")
@@ -136,11 +127,11 @@ def main():
     (HERE / "offset_never_flips.log").write_text(log(AMPLIFIERS, never_flips=(HELD, 3)))
     (HERE / "offset_garbled.log").write_text(log(AMPLIFIERS, garble=True))
     (HERE / "offset_not_ready.log").write_text(log(AMPLIFIERS, ready=0.2))
-    (HERE / "offset_wrong_line.log").write_text(log(AMPLIFIERS, wrong_line=(NEAR_PLUS, 4)))
+    (HERE / "offset_wrong_line.log").write_text(log(AMPLIFIERS, wrong_line=(NEAR_SPAN, 4)))
     (HERE / "offset_sae_late.log").write_text(log(AMPLIFIERS, late=True))
     (HERE / "offset_wordline.log").write_text(log(AMPLIFIERS, wordline=True))
-    (HERE / "offset_undecided.log").write_text(log(AMPLIFIERS, undecided=((BELOW, 6), "far")))
-    (HERE / "offset_undecided_near.log").write_text(log(AMPLIFIERS, undecided=((FAR_MINUS, 6), "near")))
+    (HERE / "offset_undecided.log").write_text(log(AMPLIFIERS, undecided=((OTHER_SUPPLY, 6), "far")))
+    (HERE / "offset_undecided_near.log").write_text(log(AMPLIFIERS, undecided=((FAR_SPAN, 6), "near")))
     (HERE / "offset_q_disagrees.log").write_text(log(AMPLIFIERS, undecided=((ZERO, 3), "q_far")))
     (HERE / "offset_bias_settling.log").write_text(log(AMPLIFIERS, settling=True))
     (HERE / "offset_unsensed.log").write_text(log(AMPLIFIERS, unsensed=True))
