@@ -35,8 +35,8 @@ test:
 sim: build
 	signoff sim signoff/elvore.toml $(BENCH) --corner $(CORNER)
 
-# One job a core, and no more than memory holds: a whole-macro run takes about 3.3 GB
-JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.5))))")
+# One job a core, and no more than memory holds: a whole-macro run peaks at about 3.0 GiB
+JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.2))))")
 
 signoff: build
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done

@@ -36,11 +36,8 @@ ALTER_AT = 60.0          # ns into a search cycle: codes and caps change, with p
 # The supply moves in 8 ns, far faster than it does in use, so the searches wait with the
 # clock low until the bias and the precharged nodes have followed it.
 MOVE_GAP = 300.0         # ns
-# Every cycle of a search is recorded, the first one too. Its decision once read 0.4 mV off
-# the rest, but only while the differential was read at SAE's midpoint (see SENSE_LEVEL).
-
-# SAE's level, as a fraction of the supply, at which the bitline differential is read (0.5
-# reads it at the midpoint, as the bench did before)
+# SAE's level, as a fraction of the supply, at which the bitline differential is read. By
+# SAE's midpoint the latch already kicks back onto the bitlines.
 SENSE_LEVEL = 0.1
 EDGE = 0.15              # ns, every source edge
 

@@ -54,9 +54,9 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **The offset searches ran before the tail bias had settled.** The bias cell is off while CEN and READY are both high, and the first rework of the bench raised READY with CEN high, so the searches began during the bias's start-up. CEN now falls before READY rises. After a supply step of 8 ns VBN also settles slowly: with 20 ns of wait the thresholds at 1.62 V came out 6.5 to 10.4 mV off, with a sign that followed the code. The bench now waits 300 ns after each supply move and runs its searches at the macro's 100 ns clock, and the post fails a cycle whose VBN is not within 1% of the cycle before.
 
-**An offset sample now takes about five minutes.** With every trim leg a unit instance the eight amplifiers hold about 900 of the bench's 1600 kit devices, and ngspice spends about 63 s expanding them before the transient starts (200 nfets take 1.1 s and 800 take 11.5 s, so the cost grows faster than the count). Each 100 ns cycle then costs about 3 s. The 60 s budget is missed and stays on signoff/pending.
+**An offset sample took about five minutes, and CI ran out of time.** With every trim leg a unit instance a sample took 5 to 7 minutes alone, and the 100 samples that the offset rows ask for (20 at each corner) kept CI from finishing within its two hours. An earlier note put a minute of that into netlist expansion; measured again on a copy of a sample's deck, set-up takes about 5 s, the nine calibration cycles about 35 s and each 100 ns search cycle 3 to 4 s, on 1745 kit devices. Fix: the differential is read as SAE leaves the ground (at a tenth of the supply) rather than at its midpoint, where the latch already kicks back onto the bitlines and the reading moved by 0.2 to 0.4 mV from cycle to cycle. With that steady reading the unrecorded first cycle of each search went. The windows were tightened from what the earlier searches found, and the searches were cut from ten to six: code zero and the held code at the calibration supply, then at each end of the supply range the held code and the code eight steps across zero from it, which gives that end's step. The searches one code either side of the held code went with it, so the bench no longer shows whether the SAR's code is the best static one. A sample takes about 230 s alone at tt (development run), still over the 60 s budget, and `make signoff` runs seven jobs at once, which memory allows with a whole-macro run at about 3.0 GiB. bypass=1 cut the time by 35% but moved thresholds by up to 2.8 mV, and trtol at 7 left decisions 0.1 mV apart out of order, so neither is used.
 
-**The offset post stopped on mismatch samples.** With mismatch at tt the post stopped in both samples (build/me/off_tt_s2). In sample 1 VBN, taken at each SAE's half-supply crossing, moved between 1.158 and 1.171 V within one search, over the 1% that the post allows. That instant lies inside the kick that every SAE gives VBN through the tail sources (about 100 mV), so the bench now takes VBN 0.2 ns ahead of SAE. A second search stopped because its first cycle, the first after the codes moved to +8, read zero at 69.19 mV while every later cycle read one down to 68.80 mV (development run with a stiffer bias), so each search now opens with one cycle that is not recorded. With both changes sample 2 ran through (build/me/off_tt_s2b): trimmed_mv 8.68 mV, step 7.1 to 8.6 mV, drift 10.2%, headroom 14 LSB, raw offsets -17.8 to +13.5 mV. Sample 1 still stops, on a search at code -8 and 1.98 V where one cycle read zero at -82.2 mV between two that read one at -81.6 and -83.0 mV. At fs both samples stop the same way (build/me/off_fs_s2), in sample 1 on a search at code +8 and 1.98 V where 64.69 mV read one and 64.77 mV read zero, 0.08 mV apart, which is finer than the bench's decisions repeat, so the last bisection steps are too fine for the post's monotonic check. The SAR codes also sit one step from the best static code in places (amplifier 1 of sample 2 holds 0 with 13.45 mV of raw offset, where -1 is best), so calibration and the bench's searches do not yet see the same threshold.
+**The offset post stopped on mismatch samples.** With mismatch at tt the post stopped in both samples (build/me/off_tt_s2). In sample 1 VBN, taken at each SAE's half-supply crossing, moved between 1.158 and 1.171 V within one search, over the 1% that the post allows. That instant lies inside the kick that every SAE gives VBN through the tail sources (about 100 mV), so the bench now takes VBN 0.2 ns ahead of SAE. A second search stopped because its first cycle, the first after the codes moved to +8, read zero at 69.19 mV while every later cycle read one down to 68.80 mV (development run with a stiffer bias), so each search now opens with one cycle that is not recorded. With both changes sample 2 ran through (build/me/off_tt_s2b): trimmed_mv 8.68 mV, step 7.1 to 8.6 mV, drift 10.2%, headroom 14 LSB, raw offsets -17.8 to +13.5 mV. Sample 1 still stops, on a search at code -8 and 1.98 V where one cycle read zero at -82.2 mV between two that read one at -81.6 and -83.0 mV. At fs both samples stop the same way (build/me/off_fs_s2), in sample 1 on a search at code +8 and 1.98 V where 64.69 mV read one and 64.77 mV read zero, 0.08 mV apart, which is finer than the bench's decisions repeat, so the last bisection steps are too fine for the post's monotonic check. Both stops came from the reading at SAE's midpoint, and with the reading moved ahead of the kick (entry above) the unrecorded cycle went again and every sample of the development runs went through the post. The SAR codes also sit one step from the best static code in places (amplifier 1 of sample 2 holds 0 with 13.45 mV of raw offset, where -1 is best), so calibration and the bench's searches do not yet see the same threshold.
 
 ## Timing
 
@@ -74,7 +74,7 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 ## Whole-macro simulation
 
-**The whole-macro transient ran for hours.** With a 0.2 ns print step, ngspice capped the internal step at 0.2 ns for the whole 20 us run, the sparse solver spent half of each step factoring, and XSPICE's bridges silently cut the truncation-error tolerance trtol from 7 to 1, which doubled the timepoints again. Fix: the benches set a step limit of a few ns (edges still get their own small steps), use KLU, and the macro and offset benches set `xtrtol=7`. A 40-cycle piece of the macro bench went from 9648 to 4825 timepoints with the last change alone.
+**The whole-macro transient ran for hours.** With a 0.2 ns print step, ngspice capped the internal step at 0.2 ns for the whole 20 us run, the sparse solver spent half of each step factoring, and XSPICE's bridges silently cut the truncation-error tolerance trtol from 7 to 1, which doubled the timepoints again. Fix: the benches set a step limit of a few ns (edges still get their own small steps), use KLU, the macro bench sets `xtrtol=7` and the offset bench `xtrtol=3`. A 40-cycle piece of the macro bench went from 9648 to 4825 timepoints with the last change alone.
 
 **Read energy moved with the time step.** The integrated supply charge of one read came to 6.17 pJ with trtol at 7 and 5.93 pJ with trtol at 1 (tt, 5 ns step limit). The read bench is short, so it keeps ngspice's XSPICE default of 1.
 
