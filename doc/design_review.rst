@@ -64,13 +64,13 @@ is a later part says so, and that part is on signoff/pending.
    * - R10
      - A linear offset sweep takes 3 to 13 minutes a run.
      - Medium
-     - The offset search is a bisection with a fixed count, and drv bisects VDD. Each bench sets its minutes. With every trim leg a unit instance and the searches at the macro's 100 ns clock, an offset sample takes about 5 min alone against its 60 s budget, so the bench's time is listed.
+     - The offset search is a bisection with a fixed count, and drv bisects VDD. Each bench sets its minutes. With every trim leg a unit instance and the searches at the macro's 100 ns clock, an offset sample takes about 230 s alone even with its searches cut to six, against its 60 s budget, so the bench's time is listed.
      - CI wall time in the README
    * - R11
      - The trim step's size and sign move with the leg's regime and the corner.
      - High
-     - The legs are now current legs beside the input pair under a biased tail (L3, L4), so the step follows the tail current rather than the supply. The amplifier step bench gives 5.19 to 7.29 mV over the five corners and both supply ends (1.40x), inside the 1.5x aim but above the 3.2 to 4.5 mV aimed. The offset bench has not yet run at every corner with this amplifier, so the case stays listed.
-     - offset bench prints each corner's LSB from the held code +-1
+     - The legs are now current legs beside the input pair under a biased tail (L3, L4), so the step follows the tail current rather than the supply. In the CI run of dc7353f the offset bench gave a mean step of 7.74 mV (ss) to 8.84 mV (ff), 1.14x over the corners and inside the 1.5x aim, with the right sign in every sample that ran through. The step is about twice the 3.2 to 4.5 mV aimed and still drifts with the supply (L4).
+     - offset bench prints lsb_mv at each corner, from the held code and the code eight steps across zero at both supply ends
    * - R12
      - The first SAR decision reads a Q that no CAL cycle fired.
      - High
@@ -99,7 +99,7 @@ is a later part says so, and that part is on signoff/pending.
    * - S1
      - Codes set at one supply and temperature leave more than 8 mV once the supply moves, and a bench that calibrates and measures at one point cannot see it.
      - High
-     - The offset bench keeps the codes, moves the supply to both ends of its range after READY and searches again; trimmed_mv is the worst of the three. In the first landing every amplifier was within 2.9 mV where it was calibrated, but the step moved by 15% (tt) to 56% (fs) and trimmed_mv reached 13.42 mV. With the biased tail (L4) the step still drifts by up to 20%, so the case stays open. Temperature cannot move within one run, so the temperature half stays open with R13.
+     - The offset bench keeps the codes, moves the supply to both ends of its range after READY and searches again; trimmed_mv is the worst of the three. In the first landing every amplifier was within 2.9 mV where it was calibrated, but the step moved by 15% (tt) to 56% (fs) and trimmed_mv reached 13.42 mV. With the biased tail (L4) the step still drifts by up to 24.9% (fs, CI run of dc7353f), so the case stays open. Temperature cannot move within one run, so the temperature half stays open with R13.
      - offset bench; crossings run for temperature (listed)
    * - S2
      - Input latches that reopen at clock fall while the wordline is still high let a write reach the next address.
@@ -129,18 +129,18 @@ is a later part says so, and that part is on signoff/pending.
    * - L3
      - The trim legs were gate capacitors on X and Y, not the specified current legs.
      - High
-     - Current legs from X or Y to the tail node, 16-8-4-2 units and one unit for the half step on each side (one LSB is two units), gated by decoded static lines, sign picking the side.
+     - Current legs from X or Y to the tail node, 16-8-4-2 units and one unit for the half step on each side (one LSB is two units), gated by decoded static lines, sign picking the side. The step is not uniform near zero: at tt with no mismatch the half leg alone moves the threshold by about 6.8 mV, where half a step is about 4 mV, so trimmed_mv is 7.35 mV even without mismatch.
      - offset bench; the layout review comes with the drawn slice (listed)
    * - L4
      - The trim step followed the supply, so codes held at one supply end missed at the other (13.42 mV at fs).
      - High
-     - The tail is a current source under the SAE switch, biased from a bias cell that is off in standby. Three attempts are recorded in the failure notes. The plain reference that stands starts in time but lets the step drift by up to 20% over the supply, and a beta multiplier that held the drift within 5% did not start within 40 ns and cost too much read energy, so trim_step_drift and sa_offset_trimmed stay listed.
+     - The tail is a current source under the SAE switch, biased from a bias cell that is off in standby. Three attempts are recorded in the failure notes. The plain reference that stands starts in time but lets the step drift by up to 24.9% over the supply (fs, CI run of dc7353f), so trimmed_mv reaches 11.14 mV (tt), and a beta multiplier that held the drift within 5% did not start within 40 ns and cost too much read energy. trim_step_drift and sa_offset_trimmed stay listed.
      - offset bench (codes held, both supply ends) prints lsb_drift_pct and lsb_mv; bias bench at the five corners with the project row bias_startup; temperature stays with R13 (listed)
    * - L5
      - An ideal element drove every trim line in the offset bench, and SAE came from a source, not from the timing cell.
      - High
-     - The bench copy of the controller wrapper puts XSPICE OR gates ahead of the DAC bridges, so the product's kit buffers drive the lines, and PCH_N and SAE come from the timing cell. The post checks every line's level and fails a cycle with SAE late or a wordline enable high.
-     - offset bench; tests/test_offset.py (wrong line, late SAE, wordline, truncated and garbled logs)
+     - The bench copy of the controller wrapper puts XSPICE OR gates ahead of the DAC bridges, so the product's kit buffers drive the lines, and PCH_N and SAE come from the timing cell. The differential is read as SAE leaves the ground, ahead of the latch's kickback. The post checks every line's level and fails a cycle with SAE late, a reading after SAE's midpoint or a wordline enable high.
+     - offset bench; tests/test_offset.py (wrong line, late SAE, missing reading, wordline, truncated and garbled logs)
    * - L6
      - Mismatch of the multi-finger trim legs and loads was understated.
      - High

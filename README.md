@@ -32,62 +32,73 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads; no block is
-drawn or extracted yet, and there is no model yet. The rows that the small-swing read and
-the biased amplifier touch come from single-bench runs (`signoff sim signoff/elvore.toml
-BENCH --corner C`) of the circuits of commit ede5736 (the offset bench as of 08afc8f), with the run folder named in each
-row. CI on a clean clone has not been run on this commit; the other rows are from the CI
-run of c2f41b7 and predate the rework.
+Every figure below is schematic: the netlists carry estimated wire loads, and no block is
+drawn or extracted yet. All of them come from the CI run of commit dc7353f on a clean
+clone (`.ci/run`, 92 minutes on 8 cores), which ended SIGNOFF OPEN; the commits after it
+change documents only.
 
-| row | limit | figure | run |
+| row | limit | figure | status |
 |---|---|---|---|
-| function (read bench) | every read right, Q at its level | all 16 bits of both timed reads at every corner | read, five corners |
-| read_swing_min, read_swing_max | 60 to 300 mV | 92.6 (ss 0 C) to 274 mV (ff 70 C), table below | read, five corners |
-| access_time | <= 10 ns at ss | 2.08 ns (0 C), 2.00 ns (70 C), 1.36 ns at tt | read, ss and tt |
-| read_energy | <= 6 pJ at tt | missed: 7.13 pJ at tt | read, tt 27 C |
-| bias_startup | <= 40 ns | 19.8 (ff) to 36.0 ns (sf), table below | bias, five corners |
-| trim step (amplifier alone) | 3.2 to 4.5 mV aimed | 5.19 to 7.29 mV over the corners and supply ends, 1.40x | sa_step development bench |
-| trim_step_drift | <= 8% | missed: 10.2% at tt (offset bench, one sample); -13.7% (sf) to +20.3% (fs) on one amplifier | offset, tt; sa_step development bench |
-| sa_offset_trimmed | <= 8 mV | missed: 8.68 mV at tt (one sample), 7.2 mV with no mismatch | offset, tt |
-| function_tt, function (whole macro) | 0 bit errors | 0 of 768 bits at tt, ss, sf and fs (build/me/macro_tt3, macro_ss2, macro_sf, macro_fs); missed at ff, 3 bits in the last read (build/me/macro_ff) | macro |
-| read_snm, write_trip, retention, standby | | unchanged cells; CI run of c2f41b7: 155.5 mV, 502.4 mV, 310.6 mV, 0.021 uA | CI of c2f41b7 |
+| function_tt, function | 0 bit errors | 0 of 768 bits at each of the five corners | met |
+| read_swing_min, read_swing_max | 60 to 300 mV | 92.6 mV (ss 0 C) to 274.1 mV (ff 70 C), table below | met |
+| access_time | at most 10 ns at ss | 2.08 ns at 0 C, 2.00 ns at 70 C | met |
+| read_energy | at most 6 pJ at tt | 7.13 pJ | missed |
+| bias_startup | at most 40 ns | 19.8 ns (ff) to 36.0 ns (sf) | met |
+| sa_offset_trimmed | at most 8 mV | 11.14 mV (tt sample 11); over 8 mV in 25 of the 87 samples that ran through | missed |
+| trim_step_drift | at most 8% | 24.9% (fs sample 9); 4.1% to 24.9% over the samples | missed |
+| trim_headroom | at least 1 LSB | 13 LSB in every sample that ran through | no figure at 13 samples |
+| sa_offset_untrimmed | reported | -34.9 to +38.2 mV (ff) | no figure at 13 samples |
+| read_snm | at least 100 mV | 155.5 mV (sf sample 18) | met |
+| write_trip | at least 300 mV | 502.4 mV (fs sample 51) | met |
+| standby | at most 1 uA at ff | 0.023 uA | met |
+| retention_voltage | at most 800 mV (stretch) | 310.6 mV (ss sample 4) | met |
 
-Swing at the far amplifier's own SAE and the read at each corner (schematic):
+The offset post stopped on 13 of its 100 samples, so the offset rows have no figure there:
+ten ss samples, in which WLEN rose in the first search cycle (a fault of the testbench,
+described in `doc/failures.md`), and three samples at tt and fs, in which two decisions
+0.03 mV apart came out of order.
 
-| corner | bl_diff_mv at SAE | dl_diff_mv at the amplifier | low bitline stops at (mV below) | access_ns | energy_pj | SAE pulse (ns) |
+The read at each corner, with the far-column differential at the far amplifier's own SAE:
+
+| corner | bl_diff_mv at SAE | dl_diff_mv at the amplifier | low bitline stops (mV below the high one) | access_ns | energy_pj | SAE pulse (ns) |
 |---|---|---|---|---|---|---|
 | tt 27 C | 185.8 | 72.2 | 1234 | 1.36 | 7.13 | 6.25 |
 | ss 0 C | 92.6 | 30.7 | 1065 | 2.08 | 5.56 | 9.12 |
-| ss 70 C | 145 | 56.9 | 1000 | 2.00 | 5.87 | 9.09 |
-| ff 0 C | 248 | 98.4 | 1420 | 0.955 | 8.88 | 4.43 |
-| ff 70 C | 274.1 | 115 | 1355 | 0.999 | 9.15 | 4.83 |
-| sf 0 C | 110 | 36.7 | 1290 | 1.86 | 4.97 | 8.85 |
-| sf 70 C | 163.5 | 60.5 | 1230 | 1.77 | 5.49 | 8.60 |
+| ss 70 C | 145.4 | 56.9 | 1003 | 2.00 | 5.87 | 9.09 |
+| ff 70 C | 274.1 | 114.7 | 1355 | 1.00 | 9.15 | 4.83 |
+| sf 70 C | 163.5 | 60.5 | 1229 | 1.77 | 5.49 | 8.60 |
 | fs 0 C | 132.1 | 51.2 | 986 | 1.73 | 5.64 | 7.41 |
-| fs 70 C | 165 | 71.3 | 920 | 1.72 | 5.93 | 7.58 |
 
-The tt row is from build/me/read_tt2 and the others from build/me/read5_CORNER, each
-run of the read bench alone. The bitlines split by 60 to 300 mV at every corner when SAE
-fires, and every read is right, so the amplifiers do decide on a small swing. The
-wordline cut still lands 0.4 to 0.6 ns after SAE and the low bitline falls about 1 V
-before it stops, which is most of the reason read energy misses its limit.
+The bitlines have split by 60 to 300 mV at every corner when SAE fires, and every read is
+right, so the amplifiers do decide on a small swing. The wordline cut still lands 0.4 to
+0.6 ns after SAE and the low bitline falls about 1 V before it stops, which is most of the
+reason read energy misses its limit. Energy is judged at tt only; the other corners are
+shown for comparison.
 
-The offset bench ran two mismatch samples at tt (build/me/off_tt_s2b). Sample 2 ran
-through: trimmed_mv 8.68 mV, a step of 7.1 to 8.6 mV that drifts by 10.2% between
-1.62 and 1.98 V, 14 LSB of headroom and raw offsets of -17.8 to +13.5 mV. Sample 1
-stops in the post on a search whose decisions are not monotonic, so sa_offset_trimmed,
-trim_headroom, sa_offset_untrimmed and trim_step_drift are on `signoff/pending`.
+The trim over the corners, from the offset bench's 20 mismatch samples at each corner
+(the step is taken at each end of the supply range between the held code and the code
+eight steps across zero from it):
 
-| corner | startup_ns | wake_ns | reference (uA) |
-|---|---|---|---|
-| tt | 24.9 | 24.8 | 3.61 |
-| ss | 34.7 | 34.7 | 2.07 |
-| ff | 19.8 | 19.8 | 5.36 |
-| sf | 36.0 | 36.1 | 2.11 |
-| fs | 28.1 | 28.0 | 2.64 |
+| corner | samples through the post | trimmed_mv, worst | step (lsb_mv), mean over samples | drift of the step, worst | headroom, least |
+|---|---|---|---|---|---|
+| tt | 19 | 11.14 | 8.54 | 15.6% | 13 LSB |
+| ss | 10 | 10.22 | 7.74 | 22.0% | 13 LSB |
+| ff | 20 | 10.14 | 8.84 | 16.1% | 13 LSB |
+| sf | 20 | 9.95 | 8.22 | 10.8% | 13 LSB |
+| fs | 18 | 8.94 | 8.36 | 24.9% | 13 LSB |
 
-The bias figures come from the bias bench run alone at each corner on the same bias
-cell and amplifier (build/me/bias_CORNER).
+The step spreads by 1.14x over the corners (7.74 to 8.84 mV), inside the 1.5x aimed, but
+it is about twice the 3.2 to 4.5 mV aimed and it still follows the supply. With no
+mismatch at tt the half leg alone moves the threshold by about 6.8 mV, where half a step
+would be about 4 mV, so trimmed_mv starts near 7.3 mV before mismatch adds to it.
+
+| corner | bias startup_ns | wake_ns |
+|---|---|---|
+| tt | 24.9 | 24.8 |
+| ss | 34.7 | 34.7 |
+| ff | 19.8 | 19.8 |
+| sf | 36.0 | 36.1 |
+| fs | 28.1 | 28.0 |
 
 ## Pins
 
@@ -159,12 +170,11 @@ fresh clone.
 ## CI
 
 `.ci/run` installs its packages, builds, runs the tests and then `make signoff`, which runs
-as many ngspice jobs at once as the cores and memory allow (a whole-macro run takes about
-3.3 GB, so six on this 24 GB machine). On 8 cores the run of commit c2f41b7 took 62
-minutes and ended SIGNOFF OPEN. With every trim leg a unit instance an offset sample now
-takes about 5 minutes alone instead of 84 s, so the 100 offset samples alone come to
-about 500 CPU-minutes and CI is expected to take about two hours on 8 cores. That is
-listed on `signoff/pending` with the bench's time.
+as many ngspice jobs at once as the cores and memory allow. A whole-macro run peaks at
+about 3.0 GiB, so that is seven jobs on this 24 GB machine. The run of dc7353f took 92
+minutes on 8 cores. The 100 offset samples take most of it (about 250 s each with seven
+jobs running), against a budget of 60 s a sample, which stays on `signoff/pending`; the
+five whole-macro runs take 27 to 33 minutes each.
 
 ## Layout of the repository
 

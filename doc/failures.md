@@ -58,6 +58,8 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **The offset post stopped on mismatch samples.** With mismatch at tt the post stopped in both samples (build/me/off_tt_s2). In sample 1 VBN, taken at each SAE's half-supply crossing, moved between 1.158 and 1.171 V within one search, over the 1% that the post allows. That instant lies inside the kick that every SAE gives VBN through the tail sources (about 100 mV), so the bench now takes VBN 0.2 ns ahead of SAE. A second search stopped because its first cycle, the first after the codes moved to +8, read zero at 69.19 mV while every later cycle read one down to 68.80 mV (development run with a stiffer bias), so each search now opens with one cycle that is not recorded. With both changes sample 2 ran through (build/me/off_tt_s2b): trimmed_mv 8.68 mV, step 7.1 to 8.6 mV, drift 10.2%, headroom 14 LSB, raw offsets -17.8 to +13.5 mV. Sample 1 still stops, on a search at code -8 and 1.98 V where one cycle read zero at -82.2 mV between two that read one at -81.6 and -83.0 mV. At fs both samples stop the same way (build/me/off_fs_s2), in sample 1 on a search at code +8 and 1.98 V where 64.69 mV read one and 64.77 mV read zero, 0.08 mV apart, which is finer than the bench's decisions repeat, so the last bisection steps are too fine for the post's monotonic check. Both stops came from the reading at SAE's midpoint, and with the reading moved ahead of the kick (entry above) the unrecorded cycle went again and every sample of the development runs went through the post. The SAR codes also sit one step from the best static code in places (amplifier 1 of sample 2 holds 0 with 13.45 mV of raw offset, where -1 is best), so calibration and the bench's searches do not yet see the same threshold.
 
+**Without its unrecorded first cycle the offset bench stops at ss.** In the CI run of dc7353f the post stopped on ten of the twenty ss samples because WLEN rose to about 1.36 V in the first cycle of the first search. The bench forces CAL high at 895 ns, only 6 ns ahead of that cycle's clock rise, and at ss the forced level had not reached the input latch by then, so the cycle ran as a read. The unrecorded cycle that opened every search used to absorb this. The fix, not yet run, is to start the searches one cycle later. The same run stopped on tt sample 10 and fs samples 16 and 19 on decisions out of order. In tt sample 10 one amplifier decided zero at 74.43 mV in the first cycle of a search and one at 74.40 mV in its last, 0.03 mV apart. That is below the bench's resolution of about 0.8 mV, but the post's monotonic check fails on any interleaving, and a sample that stops has no offset figure. Both faults cost the rows their figure in 13 of the 100 samples, and they are listed with the offset rows on signoff/pending.
+
 ## Timing
 
 **The first SAE chain was too slow.** Six inverters at L = 1.0 um gave 2.83 ns from the far wordline to SAE at tt, so the bitline had swung its full 1.84 V first. The chain now uses L = 0.5 um: 0.87 ns at tt and 0.68 ns at ff in the development deck.
