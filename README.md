@@ -34,8 +34,8 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 
 Every figure below is schematic: the netlists carry estimated wire loads, and no block is
 drawn or extracted yet. All of them come from the CI run of commit dc7353f on a clean
-clone (`.ci/run`, 92 minutes on 8 cores), which ended SIGNOFF OPEN; the commits after it
-change documents only.
+clone (`.ci/run`, 92 minutes on 8 cores), which ended SIGNOFF OPEN. The commits after it
+change only documents and the reasons given on `signoff/pending`.
 
 | row | limit | figure | status |
 |---|---|---|---|
@@ -55,7 +55,7 @@ change documents only.
 
 The offset post stopped on 13 of its 100 samples, so the offset rows have no figure there:
 ten ss samples, in which WLEN rose in the first search cycle (a fault of the testbench,
-described in `doc/failures.md`), and three samples at tt and fs, in which two decisions
+described in the design failure notes under Offset bench), and three samples at tt and fs, in which two decisions
 0.03 mV apart came out of order.
 
 The read at each corner, with the far-column differential at the far amplifier's own SAE:
