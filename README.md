@@ -39,28 +39,28 @@ change only documents and the reasons given on `signoff/pending`.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| function_tt, function | 0 bit errors | 0 of 768 bits at each of the five corners | met |
-| read_swing_min, read_swing_max | 60 to 300 mV | 92.6 mV (ss 0 C) to 274.1 mV (ff 70 C), table below | met |
-| access_time | at most 10 ns at ss | 2.08 ns at 0 C, 2.00 ns at 70 C | met |
-| read_energy | at most 6 pJ at tt | 7.13 pJ | missed |
-| bias_startup | at most 40 ns | 19.8 ns (ff) to 36.0 ns (sf) | met |
-| sa_offset_trimmed | at most 8 mV | 11.14 mV (tt sample 11); over 8 mV in 25 of the 87 samples that ran through | missed |
-| trim_step_drift | at most 8% | 24.9% (fs sample 9); 4.1% to 24.9% over the samples | missed |
-| trim_headroom | at least 1 LSB | 13 LSB in every sample that ran through | no figure at 13 samples |
-| sa_offset_untrimmed | reported | -34.9 to +38.2 mV (ff) | no figure at 13 samples |
-| read_snm | at least 100 mV | 155.5 mV (sf sample 18) | met |
-| write_trip | at least 300 mV | 502.4 mV (fs sample 51) | met |
-| standby | at most 1 uA at ff | 0.023 uA | met |
-| retention_voltage | at most 800 mV (stretch) | 310.6 mV (ss sample 4) | met |
+| function_tt, function | 0 bit errors | 0 of 768 bits at each of the five corners | met, schematic |
+| read_swing_min, read_swing_max | 60 to 300 mV | 92.6 mV (ss 0 C) to 274.1 mV (ff 70 C), table below | met, schematic |
+| access_time | at most 10 ns at ss | 2.08 ns at 0 C, 2.00 ns at 70 C | met, schematic |
+| read_energy | at most 6 pJ at tt | 7.13 pJ | missed, schematic |
+| bias_startup | at most 40 ns | 19.8 ns (ff) to 36.0 ns (sf) | met, schematic |
+| sa_offset_trimmed | at most 8 mV | 11.14 mV (tt sample 11); over 8 mV in 25 of the 87 samples that ran through | missed, schematic |
+| trim_step_drift | at most 8% | 24.9% (fs sample 9); 4.1% to 24.9% over the samples | missed, schematic |
+| trim_headroom | at least 1 LSB | 13 LSB in every sample that ran through | no figure at 13 samples, schematic |
+| sa_offset_untrimmed | reported | -34.9 to +38.2 mV (ff) | no figure at 13 samples, schematic |
+| read_snm | at least 100 mV | 155.5 mV (sf sample 18) | met, schematic |
+| write_trip | at least 300 mV | 502.4 mV (fs sample 51) | met, schematic |
+| standby | at most 1 uA at ff | 0.023 uA | met, schematic |
+| retention_voltage | at most 800 mV (stretch) | 310.6 mV (ss sample 4) | met, schematic |
 
 The offset post stopped on 13 of its 100 samples, so the offset rows have no figure there:
 ten ss samples, in which WLEN rose in the first search cycle (a fault of the testbench,
-described in the design failure notes under Offset bench), and three samples at tt and fs, in which two decisions
-0.03 mV apart came out of order.
+described in the design failure notes under Offset bench), and three samples at tt and
+fs, in which two decisions 0.03 mV apart came out of order.
 
 The read at each corner, with the far-column differential at the far amplifier's own SAE:
 
-| corner | bl_diff_mv at SAE | dl_diff_mv at the amplifier | low bitline stops (mV below the high one) | access_ns | energy_pj | SAE pulse (ns) |
+| corner (schematic) | bl_diff_mv at SAE | dl_diff_mv at the amplifier | low bitline stops (mV below the high one) | access_ns | energy_pj | SAE pulse (ns) |
 |---|---|---|---|---|---|---|
 | tt 27 C | 185.8 | 72.2 | 1234 | 1.36 | 7.13 | 6.25 |
 | ss 0 C | 92.6 | 30.7 | 1065 | 2.08 | 5.56 | 9.12 |
@@ -79,7 +79,7 @@ The trim over the corners, from the offset bench's 20 mismatch samples at each c
 (the step is taken at each end of the supply range between the held code and the code
 eight steps across zero from it):
 
-| corner | samples through the post | trimmed_mv, worst | step (lsb_mv), mean over samples | drift of the step, worst | headroom, least |
+| corner (schematic) | samples through the post | trimmed_mv, worst | step (lsb_mv), mean over samples | drift of the step, worst | headroom, least |
 |---|---|---|---|---|---|
 | tt | 19 | 11.14 | 8.54 | 15.6% | 13 LSB |
 | ss | 10 | 10.22 | 7.74 | 22.0% | 13 LSB |
@@ -92,7 +92,7 @@ it is about twice the 3.2 to 4.5 mV aimed and it still follows the supply. With 
 mismatch at tt the half leg alone moves the threshold by about 6.8 mV, where half a step
 would be about 4 mV, so trimmed_mv starts near 7.3 mV before mismatch adds to it.
 
-| corner | bias startup_ns | wake_ns |
+| corner (schematic) | bias startup_ns | wake_ns |
 |---|---|---|
 | tt | 24.9 | 24.8 |
 | ss | 34.7 | 34.7 |
