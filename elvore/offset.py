@@ -131,15 +131,19 @@ def signed_code(sign, magnitude):
     return magnitude if sign else -magnitude
 
 
-def span_code(sign, magnitude):
-    """Code and sign SPAN_CODE steps across zero from the held code, for the step."""
-    held = signed_code(sign, magnitude) + (0.5 if sign else -0.5)
-    return (SPAN_CODE, 1) if held < 0 else (-SPAN_CODE, 0)
+def trim_position(code, sign):
+    """Trim in steps with the half leg on: the code plus half a step toward its sign."""
+    return code + (0.5 if sign else -0.5)
 
 
 def position(search):
-    """Trim in steps with the half leg on: the code plus half a step toward its sign."""
-    return search.code + (0.5 if search.sign else -0.5)
+    return trim_position(search.code, search.sign)
+
+
+def span_code(sign, magnitude):
+    """Code and sign SPAN_CODE steps across zero from the held code, for the step."""
+    held = trim_position(signed_code(sign, magnitude), sign)
+    return (SPAN_CODE, 1) if held < 0 else (-SPAN_CODE, 0)
 
 
 def read_log(path):

@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from elvore.offset import (  # noqa: E402  (the bench's searches)
     FAR_SPAN, HELD, NEAR_HELD, NEAR_SPAN, OTHER_SUPPLY, PHASES, STEPS, WINDOW, ZERO, span_code,
+    trim_position as position,
 )
 
 HERE = Path(__file__).parent
@@ -30,11 +31,6 @@ AMPLIFIERS = [
     (1, 1, -4.5, -0.3, 0.2, -0.7, 3.8, 3.5, 3.71),
     (0, 9, 36.0, 2.1, 1.7, 2.4, 4.1, 4.0, 3.9),
 ]
-
-
-def position(code, sign):
-    """Trim in steps with the half leg on, which sits on the sign's side."""
-    return code + (0.5 if sign else -0.5)
 
 
 def truth(search, amplifier):
