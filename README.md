@@ -35,7 +35,8 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 Every figure below is schematic: the netlists carry estimated wire loads, and no block is
 drawn or extracted yet. All of them come from the CI run of commit dc7353f on a clean
 clone (`.ci/run`, 92 minutes on 8 cores), which ended SIGNOFF OPEN. The commits after it
-change only documents and the reasons given on `signoff/pending`.
+change only documents, the reasons given on `signoff/pending`, and one helper in the
+offset post that leaves its output unchanged (the same test logs and figures).
 
 | row | limit | figure | status |
 |---|---|---|---|
