@@ -1,6 +1,9 @@
 # Elvore build, tests and sign-off
 
-PYTHON ?= python3
+# Python environment of our own, built from requirements.txt on first use
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCH ?= macro
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
@@ -10,17 +13,22 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
 build: build/rtl/elvore_cal_cosim.vvp check-generated
 
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
 # the controller as d_cosim runs it, rebuilt every time
 build/rtl/elvore_cal_cosim.vvp: rtl/elvore_cal.sv rtl/elvore_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s elvore_cal_cosim -o $@ rtl/elvore_cal_cosim.sv rtl/elvore_cal.sv
 
-netlists:
+netlists: $(VENV)/ready
 	$(PYTHON) tools/gen_netlists.py
 	$(PYTHON) tools/gen_offset_bench.py
 
 # the committed netlists and stimuli must be what the script types out now
-check-generated:
+check-generated: $(VENV)/ready
 	rm -rf build/generated
 	$(PYTHON) tools/gen_netlists.py --out build/generated/netlist --benches build/generated/benches
 	$(PYTHON) tools/gen_offset_bench.py --out build/generated/offset
@@ -29,14 +37,14 @@ check-generated:
 	for file in build/generated/netlist/*.spice; do diff -q $$file netlist/$$(basename $$file) || exit 1; done
 	for file in build/generated/benches/*.spice; do diff -q $$file benches/$$(basename $$file) || exit 1; done
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 sim: build
 	signoff sim signoff/elvore.toml $(BENCH) --corner $(CORNER)
 
 # One job a core, and no more than memory holds: a whole-macro run peaks at about 3.0 GiB
-JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.2))))")
+JOBS ?= $(shell python3 -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.2))))")
 
 signoff: build
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done

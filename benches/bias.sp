@@ -115,5 +115,7 @@ else
   echo "no good first read after wake-up"
 end
 
+* the run's own accounting, for CI's time table
+rusage all
 .endc
 .end

@@ -106,5 +106,8 @@ end
 
 let drv_mv = high * 1000
 echo "drv_mv = $&drv_mv"
+
+* the run's own accounting, for CI's time table
+rusage all
 .endc
 .end

@@ -3,7 +3,6 @@
 * default: at 2e-3 no amplifier fired in a read, while the read bench at the default read
 * every bit.
 .options klu
-.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/netlist/array.spice"
 .include "$ROOT/netlist/colslice.spice"
 .include "$ROOT/netlist/core.spice"
@@ -28,5 +27,8 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ready) v(clk)
 run
 set wr_singlescale
 wrdata macro.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ready)
+
+* the run's own accounting, for CI's time table
+rusage all
 .endc
 .end

@@ -1,7 +1,6 @@
 * Elvore read: access time, read energy and far-column differential at the far amplifier's SAE
-* KLU halves the transient time of the whole macro
-.options klu
-.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+* KLU halves the transient time of the whole macro, and acct prints the run's own accounting
+.options klu acct
 .include "$ROOT/netlist/array.spice"
 .include "$ROOT/netlist/colslice.spice"
 .include "$ROOT/netlist/core.spice"

@@ -37,5 +37,8 @@ dc vforceqb 0 $&vtop $&step
 let q_of_qb = v(q)
 let supply = v(vdd)
 wrdata snm_q_of_qb.txt q_of_qb supply
+
+* the run's own accounting, for CI's time table
+rusage all
 .endc
 .end

@@ -1,7 +1,6 @@
 * Elvore standby current: calibrated, clock stopped low, array and periphery on VDD
 * KLU halves the transient time of the whole macro
 .options klu
-.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/netlist/array.spice"
 .include "$ROOT/netlist/colslice.spice"
 .include "$ROOT/netlist/core.spice"

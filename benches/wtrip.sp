@@ -19,5 +19,8 @@ xcell bl blb wl vdd 0 q qb bitcell
 set num_threads=1
 tran 50p 210n
 wrdata wtrip_ramp.txt v(drive) v(bl) v(q) v(qb) v(vdd)
+
+* the run's own accounting, for CI's time table
+rusage all
 .endc
 .end

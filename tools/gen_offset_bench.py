@@ -422,7 +422,6 @@ def deck():
         '.include "$ROOT/netlist/colslice.spice"\n',
         '.include "$ROOT/cells/bias.spice"\n',
         '.include "$ROOT/benches/offset_ctrl.spice"\n',
-        '.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"\n',
         "\n",
         sources(),
         "\n",

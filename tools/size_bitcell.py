@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -319,6 +320,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", nargs="?", default="tt")
     corner = parser.parse_args().corner
+    if not os.environ.get("PDK_ROOT"):
+        print("size_bitcell: PDK_ROOT is not set; it names the folder that holds sky130A", file=sys.stderr)
+        return 2
     section, supply, temp = corner_conditions(corner)
     folder = ROOT / "build" / "sizing" / corner
 
@@ -357,4 +361,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
