@@ -109,7 +109,7 @@ is a later part says so, and that part is on signoff/pending.
    * - S3
      - The checkerboard is blind to A[4:2] and to swapped data wires, since every word is all zeros or all ones.
      - High
-     - The macro bench adds a pass of distinct words (w in the low five bits, the complement of w[2:0] in the top three). An aliased address shows when an even word's partner, read before its own write, no longer holds the complement.
+     - The macro bench adds a pass of distinct words (w in the low five bits, the complement of w[2:0] in the top three). An aliased address shows when an even word's partner, read before its own write, no longer holds the complement. The odd words are read once more at the end of the pass, so every word's distinct value is read and every data bit is seen at both levels.
      - macro bench, counted in bit_errors
    * - S4
      - Calibration with CEN held high never fires the amplifiers, and with WEN low it writes.

@@ -74,6 +74,11 @@ def macro_sequence():
     for word in range(WORDS):
         sequence.write(word, address_word(word))
         sequence.read(word ^ 1)
+
+    # The partner reads see only the even words' new values, so the odd words are read
+    # once more at the end, after every write of the pass.
+    for word in range(1, WORDS, 2):
+        sequence.read(word)
     return sequence
 
 

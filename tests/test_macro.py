@@ -33,25 +33,25 @@ def ideal_table(sequence, flip=None, ready_ns=1260.0, end_ns=None):
 def test_clean_run_has_no_errors():
     sequence = stimulus.macro_sequence()
     errors, total, ready = bit_errors(ideal_table(sequence), VDD, sequence)
-    assert (errors, total, ready) == (0, 96 * 8, True)
+    assert (errors, total, ready) == (0, 112 * 8, True)
 
 
 def test_flipped_bits_are_counted():
     sequence = stimulus.macro_sequence()
-    table = ideal_table(sequence, flip={0: 0x01, 40: 0x81, 95: 0xFF})
+    table = ideal_table(sequence, flip={0: 0x01, 40: 0x81, 111: 0xFF})
     assert bit_errors(table, VDD, sequence)[0] == 1 + 2 + 8
 
 
 def test_ready_never_rising_counts_every_bit():
     sequence = stimulus.macro_sequence()
     table = ideal_table(sequence, ready_ns=1e9)
-    assert bit_errors(table, VDD, sequence) == (96 * 8, 96 * 8, False)
+    assert bit_errors(table, VDD, sequence) == (112 * 8, 112 * 8, False)
 
 
 def test_ready_after_the_first_user_cycle_counts_every_bit():
     sequence = stimulus.macro_sequence()
     late = stimulus.rise_ns(stimulus.CALIBRATION_CYCLES) + 50.0
-    assert bit_errors(ideal_table(sequence, ready_ns=late), VDD, sequence)[0] == 96 * 8
+    assert bit_errors(ideal_table(sequence, ready_ns=late), VDD, sequence)[0] == 112 * 8
 
 
 def test_truncated_run_fails():
@@ -88,3 +88,47 @@ def test_checkerboard_is_physical():
             cells[(word >> 1, 2 * bit + (word & 1))] = (stimulus.checkerboard(word) >> bit) & 1
     for (row, column), value in cells.items():
         assert value == (row + column) % 2
+
+
+def holds_distinct_word(cycle):
+    return cycle.data == stimulus.address_word(cycle.address)
+
+
+def distinct_pass():
+    """The cycles from the first write of a distinct word to the end of the sequence."""
+    cycles = stimulus.macro_sequence().cycles
+    start = next(index for index, cycle in enumerate(cycles) if cycle.operation == "write" and holds_distinct_word(cycle))
+    return cycles[start:]
+
+
+def test_distinct_pass_writes_and_reads_every_word():
+    cycles = distinct_pass()
+    written = sorted(cycle.address for cycle in cycles if cycle.operation == "write")
+    assert written == list(range(stimulus.WORDS))
+    assert all(holds_distinct_word(cycle) for cycle in cycles if cycle.operation == "write")
+    read_back = {cycle.address for cycle in cycles if cycle.operation == "read" and holds_distinct_word(cycle)}
+    assert read_back == set(range(stimulus.WORDS))
+
+
+def test_distinct_pass_sees_every_bit_at_both_values():
+    words = [cycle.data for cycle in distinct_pass() if cycle.operation == "read" and holds_distinct_word(cycle)]
+    for bit in range(stimulus.BITS):
+        assert {(word >> bit) & 1 for word in words} == {0, 1}
+
+
+def test_distinct_pass_keeps_the_partner_reads():
+    cycles = distinct_pass()
+    writes = [index for index, cycle in enumerate(cycles) if cycle.operation == "write"]
+    for index in writes:
+        assert cycles[index + 1].operation == "read"
+        assert cycles[index + 1].address == cycles[index].address ^ 1
+
+    # an even word's partner is read before its own write and still holds the complement pass
+    for word in range(0, stimulus.WORDS, 2):
+        index = writes[word]
+        assert cycles[index].address == word
+        assert cycles[index + 1].data == stimulus.checkerboard(word + 1) ^ 0xFF
+
+
+def test_distinct_pass_adds_one_read_for_each_odd_word():
+    assert len(distinct_pass()) == 2 * stimulus.WORDS + stimulus.WORDS // 2
