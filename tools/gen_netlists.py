@@ -15,7 +15,7 @@ BITS = 8
 TRIM_BITS = 5
 SLICE_PITCH_UM = 6  # estimate until the slice is drawn: two bitcell columns
 
-STANDBY_SETTLE_NS = 3000
+STANDBY_SETTLE_NS = 6000
 
 ADDRESS = [f"A{i}" for i in range(5)]
 DATA = [f"D{b}" for b in range(BITS)]
