@@ -23,7 +23,7 @@ set num_threads=1
 * as in the macro bench.
 set xtrtol=7
 
-save vdd#branch v(vdd) v(clk) v(ready) v(xm.xcore.pch_n) v(xm.xcore.sae) v(xm.xcore.we)
+save vdd#branch v(vdd) v(clk) v(ready) v(xm.xcore.pch_n) v(xm.xcore.sae) v(xm.xcore.vbn) v(xm.xcore.we)
 save v(xm.xcore.wl0) v(xm.xcore.wl1) v(xm.xcore.wl2) v(xm.xcore.wl3) v(xm.xcore.wl4) v(xm.xcore.wl5)
 save v(xm.xcore.wl6) v(xm.xcore.wl7) v(xm.xcore.wl8) v(xm.xcore.wl9) v(xm.xcore.wl10) v(xm.xcore.wl11)
 save v(xm.xcore.wl12) v(xm.xcore.wl13) v(xm.xcore.wl14) v(xm.xcore.wl15)
@@ -51,6 +51,7 @@ meas tran clk_max max v(clk) from=6900n to=7400n
 meas tran ready_min min v(ready) from=6900n to=7400n
 meas tran pch_n_max max v(xm.xcore.pch_n) from=6900n to=7400n
 meas tran sae_max max v(xm.xcore.sae) from=6900n to=7400n
+meas tran vbn_max max v(xm.xcore.vbn) from=6900n to=7400n
 meas tran we_max max v(xm.xcore.we) from=6900n to=7400n
 
 * highest of the 16 wordlines; each starts high so that a failed measure fails the state
@@ -69,22 +70,25 @@ let high = 0.9*supply
 let wordlines_low = (wl_max lt low)
 let precharge_on = (pch_n_max lt low)
 let sae_low = (sae_max lt low)
+let bias_off = (vbn_max lt low)
 let we_low = (we_max lt low)
 let clock_low = (clk_max lt low)
 let ready_high = (ready_min gt high)
 let settled = (settling_pct lt 2)
 let ran_through = (run_end_ns gt 7399)
-let standby = wordlines_low*precharge_on*sae_low*we_low*clock_low*ready_high*settled*ran_through
+let standby = wordlines_low*precharge_on*sae_low*bias_off*we_low*clock_low*ready_high*settled*ran_through
 
 let wl_max_mv = 1000*wl_max
 let pch_n_max_mv = 1000*pch_n_max
 let sae_max_mv = 1000*sae_max
+let vbn_max_mv = 1000*vbn_max
 let we_max_mv = 1000*we_max
 let clk_max_mv = 1000*clk_max
 let ready_min_mv = 1000*ready_min
 echo "wl_max_mv = $&wl_max_mv"
 echo "pch_n_max_mv = $&pch_n_max_mv"
 echo "sae_max_mv = $&sae_max_mv"
+echo "vbn_max_mv = $&vbn_max_mv"
 echo "we_max_mv = $&we_max_mv"
 echo "clk_max_mv = $&clk_max_mv"
 echo "ready_min_mv = $&ready_min_mv"
@@ -98,6 +102,7 @@ else
   echo "wordlines_low = $&wordlines_low"
   echo "precharge_on = $&precharge_on"
   echo "sae_low = $&sae_low"
+  echo "bias_off = $&bias_off"
   echo "we_low = $&we_low"
   echo "clock_low = $&clock_low"
   echo "ready_high = $&ready_high"
