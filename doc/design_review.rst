@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through
 it, and a second review added cases S1 to S4. A review of the first landing added L1 to
-L11; L1 to L6 and L11 are answered here, and L7 to L10 are still open. Each row gives the failing case, its
+L11; L1 to L8 and L11 are answered here, and L9 and L10 are still open. Each row gives the failing case, its
 severity, what was done about it, and the test or run that covers it. A row whose cover
 is a later part says so, and that part is on signoff/pending.
 
@@ -90,7 +90,7 @@ is a later part says so, and that part is on signoff/pending.
      - pfets at L = 0.15 um in the periphery leak about 1 uA at ff 70 C.
      - High
      - Every pfet that is off in standby has L of 0.25 um or more. The ones at 0.15 um (precharge, equalize, amplifier precharge) are on in standby.
-     - standby bench at ff. The planted bitcell pull-up fault raises standby only to 0.515 uA, under the limit, so it is not caught (listed)
+     - standby bench at ff. The planted bitcell pull-up fault raises standby only to 0.515 uA, under the limit, so it is not caught (listed). The planted wordline-driver pull-up fault is caught (L8)
    * - R16
      - Benches can miss what the rows name: a source on the amplifier inputs, a stale output latch, column stripes instead of a checkerboard, DL left low after a write.
      - High
@@ -146,6 +146,16 @@ is a later part says so, and that part is on signoff/pending.
      - High
      - Every leg is built from separate unit instances of 0.42/0.5 um, each with its own mismatch draw, and there are no fixed loads.
      - offset bench, 20 samples a corner
+   * - L7
+     - The standby bench saved only the supply currents, so it could pass on a macro that was not in standby, and it took its figure while the current was still falling (33.9% between its two windows at tt).
+     - High
+     - The bench measures all 16 wordlines, PCH_N, SAE, VBN, WE, CLK and READY over a window from 6.9 to 7.4 us, 6 us after the clock stops, and compares the current over the window's first and last 100 ns. idd_ua is printed only when every one of those nets but READY stays below 10% of the supply, READY stays above 90%, the two ends agree within 2% and the run has reached the window's end. Otherwise the bench prints each condition and no idd_ua. The window sits late because SAE's fall leaves each amplifier's tail node about 0.1 V below ground and only leakage brings it back, which takes microseconds.
+     - standby bench: 0.0071 uA at tt and 0.0208 uA at ff (development runs build/states/final_tt and final_ff), and no idd_ua with CEN lowered in standby (build/states/copies/neg_cen_tt)
+   * - L8
+     - The one planted circuit fault, the bitcell pull-ups at 0.15 um, is not caught, because an off 0.42 um wide pfet leaks only about 2 nA at ff 70 C.
+     - Medium
+     - A second fault leaves the 3 um output pull-up of the wordline driver at 0.15 um. It is off in standby in all 16 drivers and raises standby from 0.021 to 1.25 uA at ff, so the standby row fails. The bitcell fault stays as a listed miss.
+     - [[fault]] wldrv_pullup_length, development run of a patched copy at ff (build/states/copies/fault_ff)
    * - L11
      - The read bench sampled the shared SAE net, checked Q for one crossing only and did not require READY.
      - Medium
