@@ -150,7 +150,7 @@ is a later part says so, and that part is on signoff/pending.
      - The standby bench saved only the supply currents, so it could pass on a macro that was not in standby, and it took its figure while the current was still falling (33.9% between its two windows at tt).
      - High
      - The bench measures all 16 wordlines, PCH_N, SAE, VBN, WE, CLK and READY over a window from 6.9 to 7.4 us, 6 us after the clock stops, and compares the current over the window's first and last 100 ns. idd_ua is printed only when every one of those nets but READY stays below 10% of the supply, READY stays above 90%, the two ends agree within 2% and the run has reached the window's end. Otherwise the bench prints each condition and no idd_ua. The window sits late because SAE's fall leaves each amplifier's tail node about 0.1 V below ground and only leakage brings it back, which takes microseconds.
-     - standby bench: 0.0071 uA at tt and 0.0208 uA at ff (development runs build/states/final_tt and final_ff), and no idd_ua with CEN lowered in standby (build/states/copies/neg_cen_tt)
+     - standby bench: 0.0071 uA at tt and 0.0208 uA at ff (development runs build/states/final_tt and final_ff), and no idd_ua with CEN lowered in standby (build/states/copies/neg_cen_tt) or with the clock restarted and CEN low in the window, which ran write cycles (build/states/copies/neg_read_tt)
    * - L8
      - The one planted circuit fault, the bitcell pull-ups at 0.15 um, is not caught, because an off 0.42 um wide pfet leaks only about 2 nA at ff 70 C.
      - Medium

@@ -86,6 +86,6 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **The last read of the macro sequence failed at ff.** With the small-swing read the macro bench read every bit at tt (build/me/macro_tt3) but 3 of 768 wrong at ff (build/me/macro_ff): the read of word 30 right after a write of word 31, in the same row, gave 0xff against 0x3e, so bits 0, 6 and 7 kept the previous read's ones. Q after that read equals the previous read's 0xff in every bit. In the saved waveforms most bits of Q fell to about 0 V 0.9 ns after the clock rise and were back at the supply 1.6 ns later, as if every amplifier had settled on one after a slow start, which is what equal bitlines would give. The same cycles in the read bench at ff 70 C (write word 31 and word 30, read 31, write 0x1f to 31, read 30, development run) read 0xff, 0x3e and 0x1f as they should. The failing read is the last cycle of the macro run, 95 ns before its end. The cause was the macro bench's 20 ns step limit. The same bench at ff with a 5 ns limit read all 768 bits right, both with trtol at 7 (26 min, development run build/dbg/macro_ff in a scratch clone) and at XSPICE's 1 (53 min). The read bench, which passed, always used 5 ns. The macro bench now keeps the 5 ns limit and trtol at 7.
 
-**The standby figure was taken while the current was still falling.** The standby bench averaged the supply current from 3.8 to 4.3 us and printed it whatever state the macro was in. At tt the current over 2.3 to 2.8 us was 11.5 nA against 8.6 nA in that window, 34% apart (development run build/states/base_tt). Saving the amplifier nodes over 9 us after the clock stops (build/states/dev_long_tt, dev_long_ff2) showed the cause: the fall of SAE couples each tail node MID, between the SAE switch and the tail source, to about 0.1 V below ground, so the SAE switch, with its gate at ground, sees 0.1 V from gate to source and leaks far more than when off, until leakage brings MID back. At ff MID is back above ground after about 2 us, while at tt it is still at -0.07 V after 9 us. Fix: the bench runs 6 us past the last clock rise, averages over the last 500 ns and prints idd_ua only if the current over the window's first and last 100 ns agrees within 2% and every wordline, PCH_N, SAE, VBN, WE, CLK and READY is at its standby level. At tt the two ends then differ by 1.22%, at ff by 0.42% (build/states/final_tt, final_ff). The figure still lies a few percent above that of a macro left in standby for longer (6.68 nA at tt and 20.4 nA at ff after 9 us). Setting `xtrtol=7`, as in the macro bench, kept the longer run shorter than the old one (124 s at tt against 171 s, wall time on a shared machine).
+**The standby figure was taken while the current was still falling.** The standby bench averaged the supply current from 3.8 to 4.3 us and printed it whatever state the macro was in. At tt the current over 2.3 to 2.8 us was 11.5 nA against 8.6 nA in that window, 34% apart (development run build/states/base_tt). Saving the amplifier nodes over 9 us after the clock stops (build/states/dev_long_tt, dev_long_ff2) showed the cause: the fall of SAE couples each tail node MID, between the SAE switch and the tail source, to about 0.1 V below ground, so the SAE switch, with its gate at ground, sees 0.1 V from gate to source and leaks far more than when off, until leakage brings MID back. At ff MID is back above ground after about 2 us, while at tt it is still at -0.07 V after 9 us. Fix: the bench runs 6 us past the last clock rise, averages over the last 500 ns and prints idd_ua only if the current over the window's first and last 100 ns agrees within 2% and every wordline, PCH_N, SAE, VBN, WE, CLK and READY is at its standby level. At tt the two ends then differ by 1.22% and at ff by 0.42% (build/states/final_tt, final_ff), and at ss, sf and fs by 1.42%, 0.62% and 1.32% (final_ss, final_sf, final_fs). The figure still lies a few percent above that of a macro left in standby for longer (6.68 nA at tt and 20.4 nA at ff after 9 us). Setting `xtrtol=7`, as in the macro bench, kept the longer run shorter than the old one (124 s at tt against 171 s, wall time on a shared machine).
 
 **The distinct-word pass never read an odd word's own value.** Each write was followed by a read of the other word of its row, so an odd word was read only before its own write, still holding the complement pass, and bit 0 was never seen high in a distinct word. Fix: the pass ends with a read of every odd word, 16 cycles more, and tests/test_macro.py checks that the pass writes and reads every word, sees every bit at both levels and keeps the partner reads.
