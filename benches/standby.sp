@@ -108,5 +108,8 @@ else
   echo "settled = $&settled"
   echo "ran_through = $&ran_through"
 end
+
+* the run's own accounting, for CI's time table
+rusage all
 .endc
 .end
