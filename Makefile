@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: build netlists check-generated test sim signoff clean build/rtl/elvore_cal_cosim.vvp
+.PHONY: build netlists check-generated test sim signoff crossings clean build/rtl/elvore_cal_cosim.vvp
 
 build: build/rtl/elvore_cal_cosim.vvp check-generated
 
@@ -40,6 +40,10 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sy
 
 signoff: build
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+# each block's shortest bench at the corner crossings, outside CI (about 40 runs)
+crossings: build
+	$(PYTHON) tools/crossings.py -j 3
 
 clean:
 	rm -rf build
