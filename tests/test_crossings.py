@@ -27,26 +27,37 @@ def fake(tmp_path, name, text):
 
 
 def result(case, bench, figures, verdicts=None, code=0, cpu=60.0, span=(0, 60)):
-    log = {"command": "", "figures": figures, "verdicts": verdicts or {}, "exit": code, "cpu": cpu, "span": span}
+    log = {"figures": figures, "verdicts": verdicts or {}, "note": "", "exit": code, "cpu": cpu, "span": span}
     return (case, f"{case} description", bench, bench, f"build/crossings/{case}/{bench}", log, "ss, 1.98 V, 0 C")
 
 
-def test_log_figures_and_verdict(tmp_path):
+def test_log_verdict_and_time(tmp_path):
     log = fake(tmp_path, "bias.log", BIAS_LOG)
-    assert log["figures"]["startup_ns"] == [21.163]
     assert log["verdicts"] == {"bias_startup": "met on the schematic"}
-    assert (log["exit"], log["cpu"], log["span"]) == (0, 113.0, (1000, 1114))
+    assert (log["exit"], log["cpu"], log["span"], log["note"]) == (0, 113.0, (1000, 1114), "")
 
 
-def test_repeated_figure_keeps_every_value(tmp_path):
-    log = fake(tmp_path, "offset.log", "signoff sim c offset --corner ff_passives_high\n"
-               "offset ff_passives_high: raw_mv=-3.5, raw_mv=12.25, trimmed_mv=2\nexit 0, 5 s, cpu 4 s, from 7\n")
-    assert log["figures"] == {"raw_mv": [-3.5, 12.25], "trimmed_mv": [2.0]}
+def test_post_failure_is_kept_as_note(tmp_path):
+    log = fake(tmp_path, "offset.log", "signoff sim c offset --corner ss_passives_low\n"
+               "offset ss_passives_low: the post of bench offset exited with 1: offset: WLEN rose\n"
+               "exit 1, 5 s, cpu 4 s, from 7\n")
+    assert log["note"].startswith("the post of bench offset exited with 1")
 
 
 def test_run_cut_short_has_no_exit(tmp_path):
     log = fake(tmp_path, "bias.log", BIAS_LOG.splitlines()[0] + "\n")
-    assert log["exit"] is None and log["figures"] == {}
+    assert log["exit"] is None and log["verdicts"] == {}
+
+
+def test_figures_from_deck_and_post(tmp_path):
+    run = tmp_path / "spec" / "offset" / "ff"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("Doing analysis at TEMP = 70.000000\naccess_ns           =  1.47944e+00\n"
+                                 "early               =  -1.32e-08 from=  2.3e-06 to=  2.8e-06\n"
+                                 "  .model x r tc1=    3.179e-03\nbl_diff_mv = failed\n")
+    (run / "post.log").write_text("raw_mv = -3.5\nraw_mv = 12.25\ntrim_headroom_lsb = 15\n")
+    assert crossings.read_figures(tmp_path) == {
+        "access_ns": [1.47944], "early": [-1.32e-08], "raw_mv": [-3.5, 12.25], "trim_headroom_lsb": [15.0]}
 
 
 def test_document_marks_each_result():
@@ -85,3 +96,19 @@ def test_signoff_miss_is_not_met():
     text, failures, misses = crossings.write(results, [], ROWS, 1.0, 1.0)
     assert "not met (signoff: missed on the schematic)" in text
     assert misses == ["ff_70c_1v62 bias bias_startup"]
+
+
+def test_nonzero_exit_without_a_miss_is_a_failure():
+    results = [result("sf_70c_1v98", "bias", {"startup_ns": [30.0]}, {"bias_startup": "met on the schematic"}, code=1)]
+    _, failures, _ = crossings.write(results, [], ROWS, 1.0, 1.0)
+    assert failures == ["sf_70c_1v98 bias"]
+
+
+def test_post_failure_is_a_failure_even_with_deck_figures():
+    failed = result("ss_passives_low", "offset", {"dv0": [1.0]})
+    failed[5]["note"] = "the post of bench offset exited with 1"
+    rows = [{"name": "sa_offset_trimmed", "figure": "offset.trimmed_mv", "max": 8, "unit": "mV"}]
+    text, failures, _ = crossings.write([failed], [], rows, 1.0, 1.0)
+    assert failures == ["ss_passives_low offset (the post of bench offset exited with 1)",
+                        "ss_passives_low offset trimmed_mv"]
+    assert "| none |" in text

@@ -40,14 +40,17 @@ cap = "low"
 params = {wire_scale = 0.89}
 """
 
-# name, description, corner, --at settings, configuration
+# Name, description, corner, --at settings, configuration. Every case sets vdd and temp, because
+# a row's own temperatures (access_time has 0 and 70 C) would otherwise add runs at those.
 CASES = [
     ("ss_0c_1v98", "ss process, 0 C, 1.98 V", "ss", {"vdd": 1.98, "temp": 0}, "project"),
     ("ff_70c_1v62", "ff process, 70 C, 1.62 V", "ff", {"vdd": 1.62, "temp": 70}, "project"),
     ("sf_70c_1v98", "sf process, 70 C, 1.98 V", "sf", {"vdd": 1.98, "temp": 70}, "project"),
     ("fs_0c_1v98", "fs process, 0 C, 1.98 V", "fs", {"vdd": 1.98, "temp": 0}, "project"),
-    ("ff_passives_high", "ff process, 70 C, 1.98 V, passives and wires high", "ff_passives_high", {}, "crossings"),
-    ("ss_passives_low", "ss process, 0 C, 1.62 V, passives and wires low", "ss_passives_low", {}, "crossings"),
+    ("ff_passives_high", "ff process, 70 C, 1.98 V, passives and wires high", "ff_passives_high",
+     {"vdd": 1.98, "temp": 70}, "crossings"),
+    ("ss_passives_low", "ss process, 0 C, 1.62 V, passives and wires low", "ss_passives_low",
+     {"vdd": 1.62, "temp": 0}, "crossings"),
 ]
 
 # Temperature step with the codes held (R13). Each deck calibrates at the run's temperature
@@ -127,21 +130,15 @@ def run(job):
 
 
 def read_log(log):
-    """Command, figures (name: list of values), signoff's row verdicts, exit code, CPU seconds and span of one run."""
-    text = Path(log).read_text() if Path(log).exists() else ""
-    lines = text.splitlines()
+    """Signoff's row verdicts, its note where the bench printed nothing, exit code, CPU seconds and span of one run."""
+    lines = Path(log).read_text().splitlines() if Path(log).exists() else []
     line = lines[0].split() if lines else []
     bench = line[3] if len(line) > 3 else ""
-    figures, verdicts, code, cpu, span = {}, {}, None, 0.0, None
+    verdicts, note, code, cpu, span = {}, "", None, 0.0, None
     for entry in lines[1:]:
         summary = re.match(rf"{re.escape(bench)} \S+(?: \S+=\S+)*: (.*)$", entry)
-        if summary:
-            for pair in summary.group(1).split(", "):
-                name, _, value = pair.partition("=")
-                try:
-                    figures.setdefault(name.strip(), []).append(float(value))
-                except ValueError:
-                    pass
+        if summary and not re.match(r"\w+=", summary.group(1)):
+            note = summary.group(1)
         verdict = re.match(r"row (\w+), ([^:]+): ", entry)
         if verdict:
             verdicts[verdict.group(1)] = verdict.group(2)
@@ -149,8 +146,20 @@ def read_log(log):
         if end:
             code, cpu = int(end.group(1)), float(end.group(3))
             span = (int(end.group(4)), int(end.group(4)) + int(end.group(2)))
-    return {"command": " ".join(line), "figures": figures, "verdicts": verdicts, "exit": code, "cpu": cpu,
-            "span": span}
+    return {"verdicts": verdicts, "note": note, "exit": code, "cpu": cpu, "span": span}
+
+
+def read_figures(folder):
+    """Every "name = number" line of the run's ngspice and post logs (name: list of values), as signoff reads them.
+
+    Signoff's own summary line is cut short after some 30 figures, so it can't serve the offset bench."""
+    figures = {}
+    for log in sorted(Path(folder).glob("spec/*/*/run.log")) + sorted(Path(folder).glob("spec/*/*/post.log")):
+        for entry in log.read_text(errors="replace").splitlines():
+            pair = re.match(r"([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", entry)
+            if pair:
+                figures.setdefault(pair.group(1), []).append(float(pair.group(2)))
+    return figures
 
 
 def deck_setting(folder):
@@ -190,7 +199,7 @@ def judge(row, values, verdict):
 def figure_text(values):
     if not values:
         return "none"
-    if len(values) == 1:
+    if min(values) == max(values):
         return f"{values[0]:.4g}"
     return f"{min(values):.4g} to {max(values):.4g}"
 
@@ -238,8 +247,10 @@ def write(results, missing, rows, cpu_minutes, wall_minutes):
     failures, misses = [], []
     for case, _, bench, rows_bench, folder, result, _ in results:
         bench_rows = [row for row in rows if row["figure"].split(".")[0] == rows_bench]
-        if result["exit"] is None or not result["figures"]:
-            failures.append(f"{case} {bench}")
+        # signoff exits 1 on a missed row too, so only an exit with nothing missed is a failed run
+        missed = any(not verdict.startswith("met") for verdict in result["verdicts"].values())
+        if result["exit"] is None or result["note"] or not result["figures"] or (result["exit"] != 0 and not missed):
+            failures.append(f"{case} {bench}" + (f" ({result['note']})" if result["note"] else ""))
         for row in bench_rows:
             figure = row["figure"].split(".")[1]
             values = result["figures"].get(figure, [])
@@ -250,6 +261,14 @@ def write(results, missing, rows, cpu_minutes, wall_minutes):
                 misses.append(f"{case} {bench} {row['name']}")
             lines.append(f"| {case} | {bench} | {row['name']} | {figure} | {figure_text(values)} | "
                          f"{limit_text(row)} | {text} | {folder} |")
+
+    benches = {rows_bench for _, _, _, rows_bench, *_ in results}
+    single = [row for row in rows if row["figure"].split(".")[0] in benches and len(row.get("corners", [])) == 1]
+    if single:
+        lines += ["", "Some rows are specified at one corner only: "
+                  + ", ".join(f"{row['name']} at {row['corners'][0]}" for row in single)
+                  + ". At a crossing they are held to the same limit, which shows the margin there but "
+                  "asks more than the specification does."]
 
     lines += ["", "## Not run", "",
               "The macro bench is left out. It is not a shortest bench, and one run takes about 30 minutes."]
@@ -269,18 +288,23 @@ def write(results, missing, rows, cpu_minutes, wall_minutes):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=3, help="signoff runs at once")
-    parser.add_argument("--write-only", action="store_true", help="write the document from the last runs' logs")
+    parser.add_argument("--only", nargs="*", metavar="CASE/BENCH",
+                        help="run these alone and take the others from their last logs (none: run nothing)")
     args = parser.parse_args()
 
     jobs, missing = plan(OUT)
-    if not args.write_only:
+    chosen = [job for job in jobs if args.only is None or f"{job[0]}/{job[2]}" in args.only]
+    if args.only and len(chosen) != len(args.only):
+        sys.exit(f"no such case/bench among {', '.join(args.only)}")
+    if chosen:
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            for log in pool.map(run, sorted(jobs, key=lambda job: BENCHES.index(job[3]))):
+            for log in pool.map(run, sorted(chosen, key=lambda job: BENCHES.index(job[3]))):
                 print(f"done {log.relative_to(ROOT)}", flush=True)
 
     results = []
     for case, description, bench, rows_bench, _, folder in jobs:
         result = read_log(ROOT / folder.parent / f"{bench}.log")
+        result["figures"] = read_figures(ROOT / folder)
         results.append((case, description, bench, rows_bench, str(folder), result, deck_setting(ROOT / folder)))
     cpu = sum(result["cpu"] for *_, result, _ in results) / 60
     spans = [result["span"] for *_, result, _ in results if result["span"]]

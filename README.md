@@ -168,6 +168,12 @@ stimuli and offset testbench match their generators (`tools/gen_netlists.py` and
 `signoff run` on each configuration in `signoff/`, and `.ci/run` does all of this from a
 fresh clone.
 
+`make crossings` is kept out of CI. It runs each block's shortest bench once, with
+mismatch off, at the corner crossings (a process corner with the supply, temperature or
+passives at the other end of their range), three runs at a time, and writes
+`doc/crossings.md` with every figure against its row's limit. `tools/crossings.py --only
+CASE/BENCH` runs single cases again and rewrites the document from the last logs.
+
 ## CI
 
 `.ci/run` installs its packages, builds, runs the tests and then `make signoff`, which runs
@@ -186,6 +192,6 @@ five whole-macro runs take 27 to 33 minutes each.
 | rtl | calibration controller and its d_cosim wrapper |
 | benches | ngspice decks run by signoff, their generated stimuli, and development decks in dev/ |
 | elvore | measurement code and bench posts (Python) |
-| tools | bitcell sizing script, netlist and offset testbench generators |
+| tools | bitcell sizing script, netlist and offset testbench generators, crossings runner |
 | tests | pytest tests, controller benches, planted faults, and test inputs in cases/ |
-| doc | design review table and design failures |
+| doc | design review table, design failures and the generated crossings report |
