@@ -275,7 +275,8 @@ def write(results, missing, rows, cpu_minutes, wall_minutes):
     for case, description, _ in missing:
         lines.append(f"The case {case} ({description}) is not run yet, because its deck is not in the tree.")
     lines += ["", "## Summary", "",
-              f"The runs took {cpu_minutes:.0f} CPU-minutes and {wall_minutes:.0f} minutes of wall time."]
+              f"The runs took {cpu_minutes:.0f} CPU-minutes, and {wall_minutes:.0f} minutes of wall time "
+              "in which at least one was going."]
     if failures:
         lines.append("These runs failed or left a figure out: " + "; ".join(failures) + ".")
     if misses:
@@ -307,8 +308,12 @@ def main():
         result["figures"] = read_figures(ROOT / folder)
         results.append((case, description, bench, rows_bench, str(folder), result, deck_setting(ROOT / folder)))
     cpu = sum(result["cpu"] for *_, result, _ in results) / 60
-    spans = [result["span"] for *_, result, _ in results if result["span"]]
-    wall = (max(end for _, end in spans) - min(begin for begin, _ in spans)) / 60 if spans else 0
+    # wall time while any run was going, so a later --only run adds its own time and no gap
+    wall, reach = 0, 0
+    for begin, end in sorted(result["span"] for *_, result, _ in results if result["span"]):
+        wall += max(0, end - max(begin, reach))
+        reach = max(reach, end)
+    wall /= 60
     text, failures, misses = write(results, missing, load_rows(), cpu, wall)
     (ROOT / DOC).write_text(text)
     print(f"wrote {DOC}: {len(failures)} failed runs or missing figures, {len(misses)} rows not met")

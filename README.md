@@ -170,8 +170,8 @@ fresh clone.
 
 `make crossings` is kept out of CI. It runs each block's shortest bench once, with
 mismatch off, at the corner crossings (a process corner with the supply, temperature or
-passives at the other end of their range), three runs at a time, and writes
-`doc/crossings.md` with every figure against its row's limit. `tools/crossings.py --only
+passives at the other end of their range), three runs at a time, and writes the
+Corner crossings report in `doc/` with every figure against its row's limit. `tools/crossings.py --only
 CASE/BENCH` runs single cases again and rewrites the document from the last logs.
 
 ## CI
