@@ -87,16 +87,16 @@ def crossing_config(out):
 
 def plan(out):
     """(case, description, bench, rows' bench, command, folder) for every run, and the cases not run."""
-    config = crossing_config(out)
+    crossings = str(crossing_config(out))
     runs = []
     for case, description, corner, settings, which in CASES:
         for bench in BENCHES:
             runs.append((case, description, bench, bench, corner, settings,
-                         CONFIG if which == "project" else str(config)))
+                         CONFIG if which == "project" else crossings))
     missing = []
     for name, description, deck, temp in TEMPERATURE_STEPS:
         if (ROOT / deck).exists():
-            runs.append((name, description, name, "offset", "tt", {"temp": temp}, str(config)))
+            runs.append((name, description, name, "offset", "tt", {"temp": temp}, crossings))
         else:
             missing.append((name, description, deck))
     return [(case, description, bench, rows_bench,

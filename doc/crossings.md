@@ -118,6 +118,6 @@ The case offset_cal_70c_read_0c (tt process, 1.8 V, calibration at 70 C, read at
 
 ## Summary
 
-The runs took 83 CPU-minutes, and 36 minutes of wall time in which at least one was going.
-These runs failed or left a figure out: ss_passives_low offset (the post of bench offset exited with 1: offset: search 1, cycle 0: WLEN rose to 1.39 V in a calibration cycle; see build/crossings/ss_passives_low/offset/spec/offset/ss_passives_low/post.log); ss_passives_low offset trimmed_mv; ss_passives_low offset trim_headroom_lsb; ss_passives_low offset raw_mv; ss_passives_low offset lsb_drift_pct.
+The runs took 87 CPU-minutes, and 42 minutes of wall time in which at least one was going.
+These runs failed or left a figure out: ss_passives_low offset (the post of bench offset exited with 1: offset: search 1, cycle 0: WLEN rose to 1.39 V in a calibration cycle; see build/crossings/ss_passives_low/offset/spec/offset/ss_passives_low_temp_0.0_vdd_1.62/post.log); ss_passives_low offset trimmed_mv; ss_passives_low offset trim_headroom_lsb; ss_passives_low offset raw_mv; ss_passives_low offset lsb_drift_pct.
 These rows are not met: ss_0c_1v98 read read_energy; ss_0c_1v98 offset trim_step_drift; sf_70c_1v98 read read_energy; fs_0c_1v98 read read_energy; fs_0c_1v98 offset trim_step_drift; ff_passives_high read read_energy; ff_passives_high offset sa_offset_trimmed.
