@@ -18,6 +18,8 @@ build/rtl/elvore_cal_cosim.vvp: rtl/elvore_cal.sv rtl/elvore_cal_cosim.sv
 netlists:
 	$(PYTHON) tools/gen_netlists.py
 	$(PYTHON) tools/gen_offset_bench.py
+	$(PYTHON) tools/gen_offset_bench.py --calibrate-at 0 --read-at 70 --deck benches/offset_cal_0c_read_70c.sp
+	$(PYTHON) tools/gen_offset_bench.py --calibrate-at 70 --read-at 0 --deck benches/offset_cal_70c_read_0c.sp
 
 # the committed netlists and stimuli must be what the script types out now
 check-generated:
@@ -26,6 +28,10 @@ check-generated:
 	$(PYTHON) tools/gen_offset_bench.py --out build/generated/offset
 	diff -q build/generated/offset/offset.sp benches/offset.sp || exit 1
 	diff -q build/generated/offset/offset_ctrl.spice benches/offset_ctrl.spice || exit 1
+	$(PYTHON) tools/gen_offset_bench.py --calibrate-at 0 --read-at 70 --deck build/generated/offset/offset_cal_0c_read_70c.sp
+	$(PYTHON) tools/gen_offset_bench.py --calibrate-at 70 --read-at 0 --deck build/generated/offset/offset_cal_70c_read_0c.sp
+	diff -q build/generated/offset/offset_cal_0c_read_70c.sp benches/offset_cal_0c_read_70c.sp || exit 1
+	diff -q build/generated/offset/offset_cal_70c_read_0c.sp benches/offset_cal_70c_read_0c.sp || exit 1
 	for file in build/generated/netlist/*.spice; do diff -q $$file netlist/$$(basename $$file) || exit 1; done
 	for file in build/generated/benches/*.spice; do diff -q $$file benches/$$(basename $$file) || exit 1; done
 

@@ -35,6 +35,11 @@ WINDOW = {ZERO: 2.5, HELD: 0.5, OTHER_SUPPLY: 0.25, NEAR_HELD: 0.25, FAR_SPAN: 1
 # step in fF, where the held code is too near zero to give one
 STEP_GUESS = 0.2
 
+# Decisions out of order by less than this, in volts, are taken as one threshold. An
+# amplifier's decision at one input repeats only to about 0.1 mV from cycle to cycle with
+# the time step, and the searches end on brackets of about 0.6 mV.
+ORDER_TOLERANCE = 0.2e-3
+
 # A latch output between these fractions of the supply has not resolved
 UNRESOLVED = (0.2, 0.8)
 
@@ -74,7 +79,8 @@ def bisect_threshold(decide, start, stop, steps):
 def threshold(points, supply):
     """Differential in volts where the decision flips, from (differential, output) pairs.
 
-    Output above half the supply is a one. Every one must lie above every zero.
+    Output above half the supply is a one. Every one must lie above every zero, or below the
+    highest zero by less than ORDER_TOLERANCE, where the midpoint of the overlap is returned.
     """
     if not points:
         raise OffsetError("no search points")
@@ -85,8 +91,9 @@ def threshold(points, supply):
         (ones if output > 0.5 * supply else zeros).append(differential)
     if not ones or not zeros:
         raise OffsetError("the decision never flips")
-    if min(ones) <= max(zeros):
-        raise OffsetError("the decision is not monotonic in the differential")
+    if min(ones) <= max(zeros) - ORDER_TOLERANCE:
+        raise OffsetError(f"the decision is not monotonic in the differential (a one at {min(ones) * 1e3:.3f} mV, "
+                          f"a zero at {max(zeros) * 1e3:.3f} mV)")
     return 0.5 * (min(ones) + max(zeros))
 
 
@@ -124,6 +131,7 @@ class Run:
     codes: dict = field(default_factory=dict)
     searches: dict = field(default_factory=dict)
     cycles: dict = field(default_factory=dict)
+    temperatures: tuple = None
     done: bool = False
 
 
@@ -183,6 +191,8 @@ def read_log(path):
                     raise ValueError("record out of order")
                 entry.points.append((differential, output))
                 entry.outputs.append((out, out_bar))
+            elif words[0] == "offset_temperatures" and len(words) == 3:
+                run.temperatures = tuple(float(word) for word in words[1:])
             elif words[0] == "offset_done" and len(words) == 1:
                 run.done = True
             else:
@@ -224,7 +234,8 @@ def decided_points(entry, search, amplifier):
     Q is held by the output latch, so a cycle whose amplifier never resolved leaves the last
     decision on Q and must not count, nor one where Q disagrees with the outputs. Near the
     threshold the amplifier can still be resolving when SAE falls; such a cycle is dropped,
-    which only widens the bracket. One away from the bracket of the decided cycles fails.
+    which only widens the bracket. One more than ORDER_TOLERANCE outside the bracket of the
+    decided cycles fails.
     """
     where = f"search {search} of amplifier {amplifier}"
     decided, dropped = [], []
@@ -238,8 +249,9 @@ def decided_points(entry, search, amplifier):
             decided.append((differential, output))
     ones = [differential for differential, output in decided if output > 0.5 * entry.supply]
     zeros = [differential for differential, output in decided if output <= 0.5 * entry.supply]
+    low, high = sorted((max(zeros), min(ones))) if zeros and ones else (None, None)
     for step, differential, what in dropped:
-        if not (zeros and ones and max(zeros) < differential < min(ones)):
+        if low is None or not low - ORDER_TOLERANCE < differential < high + ORDER_TOLERANCE:
             raise OffsetError(f"{where}, cycle {step}: {what} away from its threshold")
     return decided
 
@@ -335,6 +347,8 @@ def figures(run):
         ("other_supply_v", run.searches[OTHER_SUPPLY, 0].supply),
         ("near_supply_v", run.searches[NEAR_HELD, 0].supply),
     ]
+    if run.temperatures:
+        rows += [("calibration_temp_c", run.temperatures[0]), ("search_temp_c", run.temperatures[1])]
     return rows + details
 
 

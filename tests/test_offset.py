@@ -113,7 +113,7 @@ def test_log_worst_values_in_the_other_amplifier_order():
 @pytest.mark.parametrize("name", [
     "offset_never_flips.log", "offset_garbled.log", "offset_not_ready.log", "offset_truncated.log",
     "offset_wrong_line.log", "offset_sae_late.log", "offset_wordline.log", "offset_undecided.log",
-    "offset_bias_settling.log", "offset_q_disagrees.log", "offset_unsensed.log",
+    "offset_bias_settling.log", "offset_q_disagrees.log", "offset_unsensed.log", "offset_out_of_order_far.log",
 ])
 def test_bad_logs_fail(name):
     with pytest.raises(OffsetError):
@@ -122,6 +122,32 @@ def test_bad_logs_fail(name):
 
 def test_cycle_left_undecided_at_the_threshold_is_dropped():
     assert rows("offset_undecided_near.log")["lsb_high_mv_6"] == pytest.approx(3.71, abs=0.1)
+
+
+def test_decisions_out_of_order_within_the_tolerance():
+    result = rows("offset_out_of_order.log")
+    assert result["held_mv_5"] == pytest.approx(1.6, abs=0.35)
+
+
+@pytest.mark.parametrize("gap", [0.1e-3, 0.19e-3])
+def test_threshold_allows_a_small_overlap(gap):
+    points = [(-0.001, 0.0), (0.0004, 0.0), (0.0004 - gap, 1.8), (0.001, 1.8)]
+    assert threshold(points, 1.8) == pytest.approx(0.0004 - gap / 2, abs=1e-9)
+
+
+def test_threshold_fails_on_an_overlap_over_the_tolerance():
+    with pytest.raises(OffsetError):
+        threshold([(-0.001, 0.0), (0.0004, 0.0), (0.00019, 1.8), (0.001, 1.8)], 1.8)
+
+
+def test_crossing_log_names_both_temperatures():
+    result = rows("offset_crossing.log")
+    assert (result["calibration_temp_c"], result["search_temp_c"]) == (0, 70)
+    assert result["trimmed_mv"] == rows("offset_run.log")["trimmed_mv"]
+
+
+def test_plain_log_names_no_temperature():
+    assert "search_temp_c" not in rows("offset_run.log")
 
 
 def test_missing_log_fails(tmp_path):

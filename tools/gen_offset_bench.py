@@ -25,7 +25,9 @@ CEN_LOW = 830.0          # ns, in the last calibration cycle, before READY rises
 CODES_AT = 890.0         # ns, codes and READY are read here, with the clock low
 RESET_AGAIN = 892.0      # ns, the controller is reset so that its own codes are zero
 FIRST_STOP = 895.0
-SEARCH_START = 900.0
+# CAL is forced at the first stop, and at ss the forced level had not passed the input latch
+# by the clock rise 6 ns later, so that cycle ran as a read. The searches start one cycle later.
+SEARCH_START = 1000.0
 # Search cycles run at the macro's clock, as calibration does. At 20 ns the shared tail bias
 # had not recovered from one cycle's SAE by the next and moved by about 1% between cycles.
 SEARCH_PERIOD = CAL_PERIOD
@@ -275,10 +277,12 @@ def prologue(search):
     return out
 
 
-def control():
+def control(crossing=None):
+    """The control part; crossing, a (calibration, search) pair of temperatures in C, moves the
+    searches into a second transient at the second temperature with the codes held."""
     rows, end = schedule()
     plan = searches()
-    persistent = ["vs", "cf", "n", "nsteps", "base", "tstop", "tread", "level", "m", "fv"]
+    persistent = ["vs", "cf", "n", "nsteps", "base", "tstop", "tread", "level", "m", "fv", "vcal", "vfar", "vnear"]
     for a in range(AMPLIFIERS):
         persistent += [f"{name}{a}" for name in ("sg", "mg", "ch", "ph", "c", "s", "lo", "hi", "mid", "sa")]
         persistent += [f"th{search}_{a}" for search, _ in plan]
@@ -286,7 +290,7 @@ def control():
     for a in range(AMPLIFIERS):
         saves += [f"q{a}", f"xs{a}.dl", f"xs{a}.dlb", f"xs{a}.out", f"xs{a}.outb"]
 
-    supply = {CALIBRATION: "vdd_v", FAR: "vfar_v", NEAR: "vnear_v"}
+    supply = {CALIBRATION: "vcal", FAR: "vfar", NEAR: "vnear"}
     phase_of = dict(PHASES)
     out = [
         ".control\n",
@@ -302,12 +306,17 @@ def control():
         "\n",
         "* Calibration, then the transient pauses before each search cycle\n",
         f"save {' '.join(saves)}\n",
+    ]
+    if crossing:
+        out.append(f"option temp={crossing[0]:g}\n")
+    out += [
         f"stop when time = {ns(FIRST_STOP)}\n",
         f"tran 1n {ns(end)} 0 5n\n",
         f"meas tran vdd_v find v(vdd) at={ns(CODES_AT)}\n",
         f"meas tran ready_v find v(half) at={ns(CODES_AT)}\n",
-        "let vfar_v = 1.98 - 0.36*(vdd_v gt 1.9)\n",
-        "let vnear_v = 1.62 + 0.36*(vdd_v gt 1.9)\n",
+        "let vcal = vdd_v\n",
+        "let vfar = 1.98 - 0.36*(vdd_v gt 1.9)\n",
+        "let vnear = 1.62 + 0.36*(vdd_v gt 1.9)\n",
         "let level = vdd_v\n",
         "echo offset_ready $&ready_v $&vdd_v\n",
         "\n",
@@ -322,6 +331,17 @@ def control():
             f"let ch{a} = (2*sg{a} - 1)*mg{a}\n",
             f"let ph{a} = ch{a} + sg{a} - 0.5\n",
             f"echo offset_code {a} $&sg{a} $&mg{a}\n",
+        ]
+    if crossing:
+        out += [
+            "\n",
+            "* Temperature step with the codes held. Devices take a new temperature only at the start\n",
+            "* of an analysis, so the searches run in a second transient. Its controller stays silent,\n",
+            "* because the Icarus side cannot run twice in one process, and the force inputs carry\n",
+            "* CAL, READY and the codes. The stop at the first search stays set and pauses it too.\n",
+            f"option temp={crossing[1]:g}\n",
+            f"echo offset_temperatures {crossing[0]:g} {crossing[1]:g}\n",
+            f"tran 1n {ns(end)} 0 5n\n",
         ]
     out += [
         "\n",
@@ -413,9 +433,13 @@ def control():
     return "".join(out)
 
 
-def deck():
+def deck(crossing=None):
+    title = "elvore offset testbench: eight column slices, the timing cell and the calibration controller\n"
+    if crossing:
+        title = (f"elvore offset testbench, calibration at {crossing[0]:g} C and searches at {crossing[1]:g} C: "
+                 "eight column slices, the timing cell and the calibration controller\n")
     return "".join([
-        "elvore offset testbench: eight column slices, the timing cell and the calibration controller\n",
+        title,
         HEADER,
         "* KLU cuts the solver's share of the run by two thirds\n",
         ".options klu\n",
@@ -426,14 +450,27 @@ def deck():
         "\n",
         sources(),
         "\n",
-        control(),
+        control(crossing),
     ])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches", help="folder for offset.sp and offset_ctrl.spice")
+    parser.add_argument("--calibrate-at", type=float, help="temperature in C of the calibration, for a crossing deck")
+    parser.add_argument("--read-at", type=float, help="temperature in C of the searches, for a crossing deck")
+    parser.add_argument("--deck", help="path of the crossing deck, which uses the committed benches/offset_ctrl.spice")
     args = parser.parse_args()
+    crossing = (args.calibrate_at, args.read_at, args.deck)
+    if any(value is not None for value in crossing):
+        if any(value is None for value in crossing):
+            parser.error("a crossing deck needs --calibrate-at, --read-at and --deck")
+        path = pathlib.Path(args.deck)
+        if path.name in ("offset.sp", "offset_ctrl.spice"):
+            parser.error(f"{path}: the crossing deck must not take the name of the bench's own files")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(deck((args.calibrate_at, args.read_at)))
+        return
     folder = pathlib.Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "offset.sp").write_text(deck())

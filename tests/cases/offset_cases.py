@@ -58,7 +58,7 @@ def lines(code, sign, supply, half):
     return " ".join(f"{level * supply:.6e}" for level in levels)
 
 
-def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undecided=None):
+def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undecided=None, reorder=None):
     half, steps = WINDOW[search] * VOLTS_PER_FF, STEPS[search]
     centre = offset_mv * 1e-3 + 0.3 * half
     low, high = centre - half, centre + half
@@ -66,6 +66,9 @@ def records(search, amplifier, code, sign, supply, offset_mv, flips=True, undeci
     for step in range(steps):
         middle = 0.5 * (low + high)
         one = middle > offset_mv * 1e-3 if flips else True
+        # last cycle decides one this far in mV below the highest zero
+        if reorder is not None and step == steps - 1:
+            middle, one = low - reorder * 1e-3, True
         output = supply if one else 2e-9
         dip, dip_bar = (supply, 0.01) if one else (0.01, supply)
         if undecided == "far" and step == 0 or undecided == "near" and step == steps - 1:
@@ -95,7 +98,7 @@ def cycles(search, start, supply, late=False, wordline=False, settling=False, un
 
 
 def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False, wrong_line=None, late=False, wordline=False,
-        undecided=None, settling=False, unsensed=False):
+        undecided=None, settling=False, unsensed=False, reorder=None, temperatures=None):
     out = ["Circuit: elvore offset testbench", f"offset_ready {ready:.6e} {SUPPLY}"]
     for index, (sign, magnitude, *_rest) in enumerate(amplifiers):
         out.append(f"offset_code {index} {sign} {magnitude}")
@@ -109,8 +112,11 @@ def log(amplifiers, ready=SUPPLY, never_flips=None, garble=False, wrong_line=Non
             out.append(f"offset_lines {search} {index} {lines(shown, sign, supply, int(search != ZERO))}")
         for index, (code, sign, supply, offset) in enumerate(entries):
             out += records(search, index, code, sign, supply, offset, flips=never_flips != (search, index),
-                           undecided=undecided[1] if undecided and undecided[0] == (search, index) else None)
+                           undecided=undecided[1] if undecided and undecided[0] == (search, index) else None,
+                           reorder=reorder[1] if reorder and reorder[0] == (search, index) else None)
         start += STEPS[search] * PERIOD + 300e-9
+    if temperatures:
+        out.append(f"offset_temperatures {temperatures[0]:g} {temperatures[1]:g}")
     out.append("offset_done")
     if garble:
         out[len(out) // 2] = out[len(out) // 2][:40]
@@ -131,6 +137,9 @@ def main():
     (HERE / "offset_q_disagrees.log").write_text(log(AMPLIFIERS, undecided=((ZERO, 3), "q_far")))
     (HERE / "offset_bias_settling.log").write_text(log(AMPLIFIERS, settling=True))
     (HERE / "offset_unsensed.log").write_text(log(AMPLIFIERS, unsensed=True))
+    (HERE / "offset_out_of_order.log").write_text(log(AMPLIFIERS, reorder=((HELD, 5), 0.15)))
+    (HERE / "offset_out_of_order_far.log").write_text(log(AMPLIFIERS, reorder=((HELD, 5), 0.3)))
+    (HERE / "offset_crossing.log").write_text(log(AMPLIFIERS, temperatures=(0, 70)))
     full = log(AMPLIFIERS).splitlines(keepends=True)
     (HERE / "offset_truncated.log").write_text("".join(full[: len(full) * 3 // 5]))
 
