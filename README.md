@@ -168,6 +168,28 @@ stimuli and offset testbench match their generators (`tools/gen_netlists.py` and
 `signoff run` on each configuration in `signoff/`, and `.ci/run` does all of this from a
 fresh clone.
 
+### Temperature step with the codes held
+
+Two variants of the offset testbench calibrate at one temperature and run the six
+searches at the other with the codes held (design review R13):
+`benches/offset_cal_0c_read_70c.sp` and `benches/offset_cal_70c_read_0c.sp`, written by
+`make netlists` through `tools/gen_offset_bench.py --calibrate-at 0 --read-at 70 --deck PATH`.
+ngspice gives devices a new temperature only at the start of an analysis, so the searches
+run in a second transient in the same process, which keeps the mismatch sample. Icarus can
+run only once in a process, so the controller stays silent in that transient and the
+bench's force inputs carry CAL, READY and the codes. The deck sets both temperatures
+itself; give signoff the calibration temperature so that its records agree, from a
+configuration that lists the deck as a bench with the offset post:
+
+```
+signoff sim CONFIG offset_cal_0c_read_70c --corner tt --at temp=0 --samples 0
+```
+
+signoff stops these runs on the warning that ngspice prints for the silent controller
+("mismatched XSPICE/co-simulator input counts: 10/0") and does not run the post, so the
+post is run by hand on the finished log: `SIGNOFF_DIR=RUN_FOLDER python3 -m elvore.offset`.
+It prints calibration_temp_c and search_temp_c beside the usual figures.
+
 ## CI
 
 `.ci/run` installs its packages, builds, runs the tests and then `make signoff`, which runs
