@@ -190,6 +190,24 @@ signoff stops these runs on the warning that ngspice prints for the silent contr
 post is run by hand on the finished log: `SIGNOFF_DIR=RUN_FOLDER python3 -m elvore.offset`.
 It prints calibration_temp_c and search_temp_c beside the usual figures.
 
+Development runs at tt and 1.8 V, each against the plain bench at the search temperature,
+where the controller calibrates there:
+
+| run | codes that differ between 0 and 70 C | trimmed_mv, held / calibrated there | lsb_drift_pct, held / calibrated there |
+|---|---|---|---|
+| no mismatch, 0 to 70 C | none | 6.95 / 6.95 | 10.18 / 10.18 |
+| no mismatch, 70 to 0 C | none | 7.57 / 7.58 | 13.60 / 14.22 |
+| sample 1, 0 to 70 C | amplifier 3 (0 at 0 C, -1 at 70 C) | 10.51 / 6.34 | 10.17 / 10.45 |
+| sample 1, 70 to 0 C | amplifier 3 | 9.52 / 7.01 | 16.62 / 14.66 |
+| sample 2, 0 to 70 C | amplifier 1 (0 at 0 C, -1 at 70 C) | 8.53 / 6.89 | 13.40 / 13.42 |
+| sample 2, 70 to 0 C | amplifier 1 | 8.25 / 7.56 | 14.43 / 14.63 |
+
+One amplifier in each sample calibrates one code apart at the two temperatures, and the
+held code then costs it up to 4.2 mV of trimmed offset at the other temperature. The
+amplifiers whose codes agree read thresholds within 1.8 mV of those calibrated in place,
+and the step's drift moves by up to 2 points, both within what the bench repeats under a
+change of its time steps (design failure notes, Offset bench).
+
 ## CI
 
 `.ci/run` installs its packages, builds, runs the tests and then `make signoff`, which runs

@@ -58,9 +58,9 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **The offset post stopped on mismatch samples.** With mismatch at tt the post stopped in both samples (build/me/off_tt_s2). In sample 1 VBN, taken at each SAE's half-supply crossing, moved between 1.158 and 1.171 V within one search, over the 1% that the post allows. That instant lies inside the kick that every SAE gives VBN through the tail sources (about 100 mV), so the bench now takes VBN 0.2 ns ahead of SAE. A second search stopped because its first cycle, the first after the codes moved to +8, read zero at 69.19 mV while every later cycle read one down to 68.80 mV (development run with a stiffer bias), so each search now opens with one cycle that is not recorded. With both changes sample 2 ran through (build/me/off_tt_s2b): trimmed_mv 8.68 mV, step 7.1 to 8.6 mV, drift 10.2%, headroom 14 LSB, raw offsets -17.8 to +13.5 mV. Sample 1 still stops, on a search at code -8 and 1.98 V where one cycle read zero at -82.2 mV between two that read one at -81.6 and -83.0 mV. At fs both samples stop the same way (build/me/off_fs_s2), in sample 1 on a search at code +8 and 1.98 V where 64.69 mV read one and 64.77 mV read zero, 0.08 mV apart, which is finer than the bench's decisions repeat, so the last bisection steps are too fine for the post's monotonic check. Both stops came from the reading at SAE's midpoint, and with the reading moved ahead of the kick (entry above) the unrecorded cycle went again and every sample of the development runs went through the post. The SAR codes also sit one step from the best static code in places (amplifier 1 of sample 2 holds 0 with 13.45 mV of raw offset, where -1 is best), so calibration and the bench's searches do not yet see the same threshold.
 
-**Without its unrecorded first cycle the offset bench stops at ss.** In the CI run of dc7353f the post stopped on ten of the twenty ss samples because WLEN rose to about 1.36 V in the first cycle of the first search. The bench forces CAL high at 895 ns, only 6 ns ahead of that cycle's clock rise, and at ss the forced level had not reached the input latch by then, so the cycle ran as a read. The unrecorded cycle that opened every search used to absorb this. The searches now start one cycle later, at 1000 ns, 105 ns after CAL is forced. The same run stopped on tt sample 10 and fs samples 16 and 19 on decisions out of order. In tt sample 10 one amplifier decided zero at 74.43 mV in the first cycle of a search and one at 74.40 mV in its last, 0.03 mV apart. That is below the bench's resolution of about 0.8 mV, but the post's monotonic check failed on any interleaving, and a sample that stops has no offset figure. Both faults cost the rows their figure in 13 of the 100 samples. The post now takes decisions out of order by less than 0.2 mV as one threshold, at the midpoint of the overlap, and it still stops on a wider overlap. With both changes ss samples 1 to 4 ran through the post, with trimmed_mv of 5.98 to 7.49 mV and lsb_drift_pct of 19.1 to 21.9%.
+**Without its unrecorded first cycle the offset bench stops at ss.** In the CI run of dc7353f the post stopped on ten of the twenty ss samples because WLEN rose to about 1.36 V in the first cycle of the first search. The bench forces CAL high at 895 ns, only 6 ns ahead of that cycle's clock rise, and at ss the forced level had not reached the input latch by then, so the cycle ran as a read. The unrecorded cycle that opened every search used to absorb this. The searches now start one cycle later, at 1000 ns, 105 ns after CAL is forced. The same run stopped on tt sample 10 and fs samples 16 and 19 on decisions out of order. In tt sample 10 one amplifier decided zero at 74.43 mV in the first cycle of a search and one at 74.40 mV in its last, 0.03 mV apart. That is below the bench's resolution of about 0.8 mV, but the post's monotonic check failed on any interleaving, and a sample that stops has no offset figure. Both faults cost the rows their figure in 13 of the 100 samples. The post now takes decisions out of order by less than 0.2 mV as one threshold, at the midpoint of the overlap, and it still stops on a wider overlap. With both changes ss samples 1 to 4 ran through the post, with trimmed_mv of 5.98 to 7.49 mV and lsb_drift_pct of 19.1 to 21.9%, where the bench before the change stopped on samples 1 and 2 with WLEN at 1.36 and 1.35 V in the first search cycle (development runs).
 
-**The offset thresholds follow the bench's time steps.** A sample still takes about 4 to 5 minutes, and the ways tried to cut it all moved the thresholds by more than the bench resolves. In a development copy of tt sample 1 with `.options acct`, the search cycles take about 80% of the transient and each 100 ns cycle costs about 210 time points, a quarter of them rejected, so the cost lies in the events of every cycle and not in idle time. At xtrtol=7 a search cycle took about 120 accepted points: 60 from the clock rise to the end of SAE, 37 around the clock fall and the return of precharge, 9 around the stop where the coupling caps are altered, and 15 in the rest. xtrtol=7 cut the time points from 10181 to 6541 and the analysis time from 283 to 183 s, but the calibration ended on other codes in three of the eight amplifiers, the raw offsets moved by up to 1.3 mV, and trimmed_mv went from 6.35 to 8.26 mV. Altering the caps at 47 ns, in the quiet end of the clock's high phase, rather than at 60 ns during precharge saved 1% of the points and moved thresholds by up to 2.5 mV. A step limit of 4.95 ns in place of 5 ns, which changes nothing in the circuit, moved them by up to 2.6 mV (amplifier 3 at 1.98 V read one at 6.86 mV in one run and zero at 7.50 mV in the other) and trimmed_mv from 6.35 to 7.82 mV, with the same codes. So the bench repeats its thresholds only to about 2.6 mV under any change of its time steps, three to four times its final bracket of 0.6 to 0.8 mV. Starting the searches one cycle later (entry above) changes the time steps as well: on tt samples 1 to 5 it left every code as it was, left 16 to 30 of the 48 thresholds of a sample unchanged and moved the others by up to 2.6 mV, trimmed_mv by up to 1.5 mV and lsb_drift_pct by up to 2.4 points. Fewer bisection steps with tighter windows would save about two of the 37 search cycles, because the windows already hold the thresholds with a margin of 2.4 to 5 at tt (samples 1 to 5), so the bench keeps its searches and xtrtol=3. The cause of the repeatability limit, numerical or a memory of the amplifier's previous decisions, is not known yet.
+**The offset thresholds follow the bench's time steps.** A sample still takes about 4 to 5 minutes, and the ways tried to cut it all moved the thresholds by more than the bench resolves. In a development copy of tt sample 1 with `.options acct` (289 s), set-up took 6 s and the transient 284 s, of which 216 s went into device evaluation, for 10182 time points (2438 rejected) at 4.4 Newton iterations each. The nine calibration cycles took 16% of the accepted points and the 37 search cycles 82%. A search cycle takes about 170 accepted points: 96 from the clock rise to 15 ns (SAE and the decision), 50 around the clock fall and the return of precharge, 8 at the stop where the coupling caps are altered, and 20 in the rest, so the cost lies in the events of every cycle and not in idle time. xtrtol=7 cut the time points from 10181 to 6541 and the analysis time from 283 to 183 s, but the calibration ended on other codes in three of the eight amplifiers, the raw offsets moved by up to 1.3 mV, and trimmed_mv went from 6.35 to 8.26 mV. Altering the caps at 47 ns, in the quiet end of the clock's high phase, rather than at 60 ns during precharge saved 1% of the points and moved thresholds by up to 2.5 mV. A step limit of 4.95 ns in place of 5 ns, which changes nothing in the circuit, moved them by up to 2.6 mV (amplifier 3 at 1.98 V read one at 6.86 mV in one run and zero at 7.50 mV in the other) and trimmed_mv from 6.35 to 7.82 mV, with the same codes. So the bench repeats its thresholds only to about 2.6 mV under any change of its time steps, three to four times its final bracket of 0.6 to 0.8 mV. Starting the searches one cycle later (entry above) changes the time steps as well: on tt samples 1 to 5 it left every code as it was, left 16 to 30 of the 48 thresholds of a sample unchanged and moved the others by up to 2.6 mV, trimmed_mv by up to 1.5 mV and lsb_drift_pct by up to 2.4 points. Fewer bisection steps with tighter windows would save about two of the 37 search cycles, because the windows already hold the thresholds with a margin of 2.4 to 5 at tt (samples 1 to 5), so the bench keeps its searches and xtrtol=3. The cause of the repeatability limit, numerical or a memory of the amplifier's previous decisions, is not known yet.
 
 ## Timing
 
