@@ -174,6 +174,46 @@ passives at the other end of their range), three runs at a time, and writes the
 Corner crossings report in `doc/` with every figure against its row's limit. `tools/crossings.py --only
 CASE/BENCH` runs single cases again and rewrites the document from the last logs.
 
+### Temperature step with the codes held
+
+Two variants of the offset testbench calibrate at one temperature and run the six
+searches at the other with the codes held (design review R13):
+`benches/offset_cal_0c_read_70c.sp` and `benches/offset_cal_70c_read_0c.sp`, written by
+`make netlists` through `tools/gen_offset_bench.py --calibrate-at 0 --read-at 70 --deck PATH`.
+ngspice gives devices a new temperature only at the start of an analysis, so the searches
+run in a second transient in the same process, which keeps the mismatch sample. Icarus can
+run only once in a process, so the controller stays silent in that transient and the
+bench's force inputs carry CAL, READY and the codes. The deck sets both temperatures
+itself; give signoff the calibration temperature so that its records agree, from a
+configuration that lists the deck as a bench with the offset post:
+
+```
+signoff sim CONFIG offset_cal_0c_read_70c --corner tt --at temp=0 --samples 0
+```
+
+signoff stops these runs on the warning that ngspice prints for the silent controller
+("mismatched XSPICE/co-simulator input counts: 10/0") and does not run the post, so the
+post is run by hand on the finished log: `SIGNOFF_DIR=RUN_FOLDER python3 -m elvore.offset`.
+It prints calibration_temp_c and search_temp_c beside the usual figures.
+
+Development runs at tt and 1.8 V, each against the plain bench at the search temperature,
+where the controller calibrates there:
+
+| run | codes that differ between 0 and 70 C | trimmed_mv, held / calibrated there | lsb_drift_pct, held / calibrated there |
+|---|---|---|---|
+| no mismatch, 0 to 70 C | none | 6.95 / 6.95 | 10.18 / 10.18 |
+| no mismatch, 70 to 0 C | none | 7.57 / 7.58 | 13.60 / 14.22 |
+| sample 1, 0 to 70 C | amplifier 3 (0 at 0 C, -1 at 70 C) | 10.51 / 6.34 | 10.17 / 10.45 |
+| sample 1, 70 to 0 C | amplifier 3 | 9.52 / 7.01 | 16.62 / 14.66 |
+| sample 2, 0 to 70 C | amplifier 1 (0 at 0 C, -1 at 70 C) | 8.53 / 6.89 | 13.40 / 13.42 |
+| sample 2, 70 to 0 C | amplifier 1 | 8.25 / 7.56 | 14.43 / 14.63 |
+
+One amplifier in each sample calibrates one code apart at the two temperatures, and the
+held code then costs it up to 4.2 mV of trimmed offset at the other temperature. The
+amplifiers whose codes agree read thresholds within 1.8 mV of those calibrated in place,
+and the step's drift moves by up to 2 points, both within what the bench repeats under a
+change of its time steps (design failure notes, Offset bench).
+
 ## CI
 
 `.ci/run` installs its packages, builds, runs the tests and then `make signoff`, which runs
