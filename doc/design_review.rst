@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through
 it, and a second review added cases S1 to S4. A review of the first landing added L1 to
-L11; L1 to L8 and L11 are answered here, and L9 and L10 are still open. Each row gives the failing case, its
+L11, and each has a row here; L10 is still open. Each row gives the failing case, its
 severity, what was done about it, and the test or run that covers it. A row whose cover
 is a later part says so, and that part is on signoff/pending.
 
@@ -156,6 +156,16 @@ is a later part says so, and that part is on signoff/pending.
      - Medium
      - A second fault leaves the 3 um output pull-up of the wordline driver at 0.15 um. It is off in standby in all 16 drivers and raises standby from 0.021 to 1.25 uA at ff, so the standby row fails. The bitcell fault stays as a listed miss.
      - [[fault]] wldrv_pullup_length, development run of a patched copy at ff (build/states/copies/fault_ff)
+   * - L9
+     - The read, macro, standby and offset decks, the offset generator and the sizing script named the kit by an absolute path.
+     - Medium
+     - The kit's logic-cell library comes from ``[spice] include`` in signoff/elvore.toml with ``$PDK_ROOT``, so no deck includes it. The sizing script writes ``$PDK_ROOT`` into its decks for ngspice to expand and stops with a message when the variable is not set. No deck, script or Makefile names the kit's folder.
+     - CI on a clean clone; tests/test_kit_path.py
+   * - L10
+     - CI ran at twice its aim, and past its limit on a machine with 2 cores.
+     - High
+     - A whole-macro run holds about 3.0 GiB because every kit transistor gets its own copy of the 48 model bins of its device (about 0.78 MB a transistor, 3,500 of them in the macro), so memory allows seven jobs on 23 GiB. ngspice's accounting now goes into every run log, tools/bench_times.py sums it per bench, and .ci/run prints that table and its own CPU total. The offset bench was not made cheaper: xtrtol=7 cut its analysis by a third but changed calibration codes, and any change of its time steps moves its thresholds by up to 2.6 mV, more than it resolves. CI stays over its budget (figures in the README) and the item is listed as ci_time.
+     - .ci/run's time table and CPU total; signoff/pending
    * - L11
      - The read bench sampled the shared SAE net, checked Q for one crossing only and did not require READY.
      - Medium
