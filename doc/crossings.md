@@ -16,8 +16,8 @@ Rows that carry mismatch samples (read_snm, write_trip, retention_voltage and th
 | fs_0c_1v98 | fs process, 0 C, 1.98 V | fs, 1.98 V, 0 C, wire_scale 1.0 |
 | ff_passives_high | ff process, 70 C, 1.98 V, passives and wires high | ff, 1.98 V, 70 C, res high, cap high, wire_scale 1.11 |
 | ss_passives_low | ss process, 0 C, 1.62 V, passives and wires low | ss, 1.62 V, 0 C, res low, cap low, wire_scale 0.89 |
-| offset_cal_0c_read_70c | tt process, 1.8 V, calibration at 0 C, read at 70 C, codes held | not run yet: its deck (benches/offset_cal_0c_read_70c.sp) is not in the tree |
-| offset_cal_70c_read_0c | tt process, 1.8 V, calibration at 70 C, read at 0 C, codes held | not run yet: its deck (benches/offset_cal_70c_read_0c.sp) is not in the tree |
+| offset_cal_0c_read_70c | tt process, 1.8 V, calibration at 0 C, read at 70 C, codes held | tt, 1.8 V, 0 C, wire_scale 1.0 |
+| offset_cal_70c_read_0c | tt process, 1.8 V, calibration at 70 C, read at 0 C, codes held | tt, 1.8 V, 70 C, wire_scale 1.0 |
 
 ## Results
 
@@ -98,26 +98,32 @@ Rows that carry mismatch samples (read_snm, write_trip, retention_voltage and th
 | ss_passives_low | read | access_time_fast | access_ns | 2.057 | at most 6 ns (stretch) | met (signoff: met on the schematic) | build/crossings/ss_passives_low/read |
 | ss_passives_low | read | read_swing_min | bl_diff_mv | 161.5 | at least 60 mV | met (signoff: met on the schematic) | build/crossings/ss_passives_low/read |
 | ss_passives_low | read | read_swing_max | bl_diff_mv | 161.5 | at most 300 mV | met (signoff: met on the schematic) | build/crossings/ss_passives_low/read |
-| ss_passives_low | offset | sa_offset_trimmed | trimmed_mv | none | at most 8 mV | no figure | build/crossings/ss_passives_low/offset |
-| ss_passives_low | offset | trim_headroom | trim_headroom_lsb | none | at least 1 LSB | no figure | build/crossings/ss_passives_low/offset |
-| ss_passives_low | offset | sa_offset_untrimmed | raw_mv | none | reported (stretch) | no figure | build/crossings/ss_passives_low/offset |
-| ss_passives_low | offset | trim_step_drift | lsb_drift_pct | none | at most 8 % | no figure | build/crossings/ss_passives_low/offset |
+| ss_passives_low | offset | sa_offset_trimmed | trimmed_mv | 6.514 | at most 8 mV | met (this script, nominal sample) | build/crossings/ss_passives_low/offset |
+| ss_passives_low | offset | trim_headroom | trim_headroom_lsb | 15 | at least 1 LSB | met (this script, nominal sample) | build/crossings/ss_passives_low/offset |
+| ss_passives_low | offset | sa_offset_untrimmed | raw_mv | 0.3898 | reported (stretch) | reported, not judged | build/crossings/ss_passives_low/offset |
+| ss_passives_low | offset | trim_step_drift | lsb_drift_pct | 14.53 | at most 8 % | not met (this script, nominal sample) | build/crossings/ss_passives_low/offset |
 | ss_passives_low | standby | standby | idd_ua | 0.006998 | at most 1 uA | met (signoff: met on the schematic) | build/crossings/ss_passives_low/standby |
 | ss_passives_low | bias | bias_startup | startup_ns | 34.69 | at most 40 ns | met (signoff: met on the schematic) | build/crossings/ss_passives_low/bias |
 | ss_passives_low | snm | read_snm | read_snm_mv | 307.9 | at least 100 mV | met (this script, nominal sample) | build/crossings/ss_passives_low/snm |
 | ss_passives_low | wtrip | write_trip | write_trip_mv | 646.8 | at least 300 mV | met (this script, nominal sample) | build/crossings/ss_passives_low/wtrip |
 | ss_passives_low | drv | retention_voltage | drv_mv | 269.2 | at most 800 mV (stretch) | met (this script, nominal sample) | build/crossings/ss_passives_low/drv |
+| offset_cal_0c_read_70c | offset_cal_0c_read_70c | sa_offset_trimmed | trimmed_mv | none | at most 8 mV | no figure | build/crossings/offset_cal_0c_read_70c/offset_cal_0c_read_70c |
+| offset_cal_0c_read_70c | offset_cal_0c_read_70c | trim_headroom | trim_headroom_lsb | none | at least 1 LSB | no figure | build/crossings/offset_cal_0c_read_70c/offset_cal_0c_read_70c |
+| offset_cal_0c_read_70c | offset_cal_0c_read_70c | sa_offset_untrimmed | raw_mv | none | reported (stretch) | no figure | build/crossings/offset_cal_0c_read_70c/offset_cal_0c_read_70c |
+| offset_cal_0c_read_70c | offset_cal_0c_read_70c | trim_step_drift | lsb_drift_pct | none | at most 8 % | no figure | build/crossings/offset_cal_0c_read_70c/offset_cal_0c_read_70c |
+| offset_cal_70c_read_0c | offset_cal_70c_read_0c | sa_offset_trimmed | trimmed_mv | none | at most 8 mV | no figure | build/crossings/offset_cal_70c_read_0c/offset_cal_70c_read_0c |
+| offset_cal_70c_read_0c | offset_cal_70c_read_0c | trim_headroom | trim_headroom_lsb | none | at least 1 LSB | no figure | build/crossings/offset_cal_70c_read_0c/offset_cal_70c_read_0c |
+| offset_cal_70c_read_0c | offset_cal_70c_read_0c | sa_offset_untrimmed | raw_mv | none | reported (stretch) | no figure | build/crossings/offset_cal_70c_read_0c/offset_cal_70c_read_0c |
+| offset_cal_70c_read_0c | offset_cal_70c_read_0c | trim_step_drift | lsb_drift_pct | none | at most 8 % | no figure | build/crossings/offset_cal_70c_read_0c/offset_cal_70c_read_0c |
 
 Some rows are specified at one corner only: access_time at ss, standby at ff, read_energy at tt, access_time_fast at ss. At a crossing they are held to the same limit, which shows the margin there but asks more than the specification does.
 
 ## Not run
 
 The macro bench is left out. It is not a shortest bench, and one run takes about 30 minutes.
-The case offset_cal_0c_read_70c (tt process, 1.8 V, calibration at 0 C, read at 70 C, codes held) is not run yet, because its deck is not in the tree.
-The case offset_cal_70c_read_0c (tt process, 1.8 V, calibration at 70 C, read at 0 C, codes held) is not run yet, because its deck is not in the tree.
 
 ## Summary
 
-The runs took 87 CPU-minutes, and 42 minutes of wall time in which at least one was going.
-These runs failed or left a figure out: ss_passives_low offset (the post of bench offset exited with 1: offset: search 1, cycle 0: WLEN rose to 1.39 V in a calibration cycle; see build/crossings/ss_passives_low/offset/spec/offset/ss_passives_low_temp_0.0_vdd_1.62/post.log); ss_passives_low offset trimmed_mv; ss_passives_low offset trim_headroom_lsb; ss_passives_low offset raw_mv; ss_passives_low offset lsb_drift_pct.
-These rows are not met: ss_0c_1v98 read read_energy; ss_0c_1v98 offset trim_step_drift; sf_70c_1v98 read read_energy; fs_0c_1v98 read read_energy; fs_0c_1v98 offset trim_step_drift; ff_passives_high read read_energy; ff_passives_high offset sa_offset_trimmed.
+The runs took 98 CPU-minutes, and 49 minutes of wall time in which at least one was going.
+These runs failed or left a figure out: offset_cal_0c_read_70c offset_cal_0c_read_70c (ngspice: Instance: a.xctrl.acal   Message: Warning: mismatched XSPICE/co-simulator input counts: 10/0., Instance: a.xctrl.acal   Message: Warning: mismatched XSPICE/co-simulator output counts: 42/0.; see build/crossings/offset_cal_0c_read_70c/offset_cal_0c_read_70c/spec/offset_cal_0c_read_70c/tt_temp_0.0/run.log); offset_cal_0c_read_70c offset_cal_0c_read_70c trimmed_mv; offset_cal_0c_read_70c offset_cal_0c_read_70c trim_headroom_lsb; offset_cal_0c_read_70c offset_cal_0c_read_70c raw_mv; offset_cal_0c_read_70c offset_cal_0c_read_70c lsb_drift_pct; offset_cal_70c_read_0c offset_cal_70c_read_0c (ngspice: Instance: a.xctrl.acal   Message: Warning: mismatched XSPICE/co-simulator input counts: 10/0., Instance: a.xctrl.acal   Message: Warning: mismatched XSPICE/co-simulator output counts: 42/0.; see build/crossings/offset_cal_70c_read_0c/offset_cal_70c_read_0c/spec/offset_cal_70c_read_0c/tt_temp_70.0/run.log); offset_cal_70c_read_0c offset_cal_70c_read_0c trimmed_mv; offset_cal_70c_read_0c offset_cal_70c_read_0c trim_headroom_lsb; offset_cal_70c_read_0c offset_cal_70c_read_0c raw_mv; offset_cal_70c_read_0c offset_cal_70c_read_0c lsb_drift_pct.
+These rows are not met: ss_0c_1v98 read read_energy; ss_0c_1v98 offset trim_step_drift; sf_70c_1v98 read read_energy; fs_0c_1v98 read read_energy; fs_0c_1v98 offset trim_step_drift; ff_passives_high read read_energy; ff_passives_high offset sa_offset_trimmed; ss_passives_low offset trim_step_drift.
