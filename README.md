@@ -149,9 +149,11 @@ RST_N itself held low over at least one falling clock edge.
 ## Set-up
 
 The project needs ngspice 45, Icarus Verilog 13 built with libvvp (for ngspice's
-d_cosim), Python 3.11 with numpy, scipy and pytest (`requirements.txt`), the SKY130A kit
-under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches
-at every corner and judges each figure against the specification. Only a run whose last
+d_cosim), Python 3.11 with its venv module, the SKY130A kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command, which runs the benches at every corner and
+judges each figure against the specification. The decks find the kit only through
+`$PDK_ROOT`: the transistor models come from signoff and the kit's logic cells from
+`[spice] include` in `signoff/elvore.toml`. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is on
 `signoff/pending`.
 
@@ -162,7 +164,9 @@ make sim BENCH=macro CORNER=tt
 make test
 ```
 
-`make build` compiles the controller for d_cosim and checks that the generated netlists,
+Both commands set up their own Python environment in `build/venv` from
+`requirements.txt` (numpy, scipy, pytest) the first time they run, so nothing needs to be
+installed beforehand. `make build` compiles the controller for d_cosim and checks that the generated netlists,
 stimuli and offset testbench match their generators (`tools/gen_netlists.py` and
 `tools/gen_offset_bench.py`). `make signoff` runs
 `signoff run` on each configuration in `signoff/`, and `.ci/run` does all of this from a
@@ -232,6 +236,6 @@ five whole-macro runs take 27 to 33 minutes each.
 | rtl | calibration controller and its d_cosim wrapper |
 | benches | ngspice decks run by signoff, their generated stimuli, and development decks in dev/ |
 | elvore | measurement code and bench posts (Python) |
-| tools | bitcell sizing script, netlist and offset testbench generators, crossings runner |
+| tools | bitcell sizing script, netlist and offset testbench generators, crossings runner, CI time table |
 | tests | pytest tests, controller benches, planted faults, and test inputs in cases/ |
 | doc | design review table, design failures and the generated crossings report |

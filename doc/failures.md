@@ -91,3 +91,7 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 **The standby figure was taken while the current was still falling.** The standby bench averaged the supply current from 3.8 to 4.3 us and printed it whatever state the macro was in. At tt the current over 2.3 to 2.8 us was 11.5 nA against 8.6 nA in that window, 34% apart (development run build/states/base_tt). Saving the amplifier nodes over 9 us after the clock stops (build/states/dev_long_tt, dev_long_ff2) showed the cause: the fall of SAE couples each tail node MID, between the SAE switch and the tail source, to about 0.1 V below ground, so the SAE switch, with its gate at ground, sees 0.1 V from gate to source and leaks far more than when off, until leakage brings MID back. At ff MID is back above ground after about 2 us, while at tt it is still at -0.07 V after 9 us. Fix: the bench runs 6 us past the last clock rise, averages over the last 500 ns and prints idd_ua only if the current over the window's first and last 100 ns agrees within 2% and every wordline, PCH_N, SAE, VBN, WE, CLK and READY is at its standby level. At tt the two ends then differ by 1.22% and at ff by 0.42% (build/states/final_tt, final_ff), and at ss, sf and fs by 1.42%, 0.62% and 1.32% (final_ss, final_sf, final_fs). The figure still lies a few percent above that of a macro left in standby for longer (6.68 nA at tt and 20.4 nA at ff after 9 us). Setting `xtrtol=7`, as in the macro bench, kept the longer run shorter than the old one (124 s at tt against 171 s, wall time on a shared machine).
 
 **The distinct-word pass never read an odd word's own value.** Each write was followed by a read of the other word of its row, so an odd word was read only before its own write, still holding the complement pass, and bit 0 was never seen high in a distinct word. Fix: the pass ends with a read of every odd word, 16 cycles more, and tests/test_macro.py checks that the pass writes and reads every word, sees every bit at both levels and keeps the partner reads.
+
+**A whole-macro run held 3 GiB.** Every kit transistor is a subcircuit that carries the 48 model bins of its device, and the bins take instance parameters, so ngspice keeps a copy of all 48 for each transistor: about 0.78 MB each with the kit's binning behaviour set (400 and 800 plain nfet_01v8 instances took 330 and 640 MB), and about 3.0 GiB for the 3,500 or so transistors of the whole macro. Without that setting the netlist expansion also grows faster than the device count (4.7 s for 800 instances, 153 s for 3,500). The copies are the kit's, so the fix is only in how many jobs run at once: `make signoff` takes one job a core and no more than one per 3.2 GiB.
+
+**The bias bench's step limit cannot be relaxed.** The bias bench spends about two minutes a corner on 18,000 time points, because it caps the step at 50 ps over 900 ns. With a 0.25 ns cap it took 38 s, but amplifier 0 then resolved its 30 mV input the wrong way in the settled read (out0 at 0.3 mV at 804.5 ns, development run build/me/bias_25), so the cap stays at 50 ps.
