@@ -94,4 +94,4 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 
 **A whole-macro run held 3 GiB.** Every kit transistor is a subcircuit that carries the 48 model bins of its device, and the bins take instance parameters, so ngspice keeps a copy of all 48 for each transistor: about 0.78 MB each with the kit's binning behaviour set (400 and 800 plain nfet_01v8 instances took 330 and 640 MB), and about 3.0 GiB for the 3,500 or so transistors of the whole macro. Without that setting the netlist expansion also grows faster than the device count (4.7 s for 800 instances, 153 s for 3,500). The copies are the kit's, so the fix is only in how many jobs run at once: `make signoff` takes one job a core and no more than one per 3.2 GiB.
 
-**The bias bench's step limit cannot be relaxed.** The bias bench spends about two minutes a corner on 18,000 time points, because it caps the step at 50 ps over 900 ns. With a 0.25 ns cap it took 38 s, but amplifier 0 then resolved its 30 mV input the wrong way in the settled read (out0 at 0.3 mV at 804.5 ns, development run build/me/bias_25), so the cap stays at 50 ps.
+**The bias bench's step limit cannot be relaxed.** The bias bench spends about two minutes a corner on 18,000 time points, because it caps the step at 50 ps over 900 ns. With a 0.25 ns cap it took 38 s, but amplifier 0 then resolved its 30 mV input the wrong way in the settled read (out0 at 0.3 mV at 804.5 ns, in a development run at tt), so the cap stays at 50 ps.
