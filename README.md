@@ -33,31 +33,38 @@ is 6T cells in a 16 x 16 array with nfet_01v8 and pfet_01v8 only, for 1.62 to 1.
 ## Results
 
 Every figure below is schematic: the netlists carry estimated wire loads, and no block is
-drawn or extracted yet. All of them come from the CI run of commit dc7353f on a clean
-clone (`.ci/run`, 92 minutes on 8 cores), which ended SIGNOFF OPEN. The commits after it
-change only documents, the reasons given on `signoff/pending`, and one helper in the
-offset post that leaves its output unchanged (the same test logs and figures).
+drawn or extracted yet. They come from the CI run of commit 0e34d2d on a clean clone
+(`.ci/run` with an empty HOME, 105 minutes on 8 cores). That run ended SIGNOFF FAIL, and
+not for a design reason. Three development runs of the crossings were left running beside
+CI's seven jobs, memory ran out in the first minutes, and the kernel killed two runs: the
+whole macro at fs and the read at ss 0 C for access_time (ngspice exit code -9). Everything
+else that failed is on `signoff/pending`. The macro at fs was then run alone with
+`signoff sim` on the same commit and read every bit, and the read at ss 0 C is the read
+bench's own ss corner in the same CI run, at the same supply and temperature. The commits
+after 0e34d2d change only documents, the crossings report and the reasons on
+`signoff/pending`.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| function_tt, function | 0 bit errors | 0 of 768 bits at each of the five corners | met, schematic |
+| function_tt, function | 0 bit errors | 0 of 896 bits at each of the five corners (fs from the run alone) | met, schematic |
 | read_swing_min, read_swing_max | 60 to 300 mV | 92.6 mV (ss 0 C) to 274.1 mV (ff 70 C), table below | met, schematic |
-| access_time | at most 10 ns at ss | 2.08 ns at 0 C, 2.00 ns at 70 C | met, schematic |
+| access_time | at most 10 ns at ss | 2.08 ns at 0 C (ss corner run), 2.00 ns at 70 C | met, schematic |
 | read_energy | at most 6 pJ at tt | 7.13 pJ | missed, schematic |
 | bias_startup | at most 40 ns | 19.8 ns (ff) to 36.0 ns (sf) | met, schematic |
-| sa_offset_trimmed | at most 8 mV | 11.14 mV (tt sample 11); over 8 mV in 25 of the 87 samples that ran through | missed, schematic |
-| trim_step_drift | at most 8% | 24.9% (fs sample 9); 4.1% to 24.9% over the samples | missed, schematic |
-| trim_headroom | at least 1 LSB | 13 LSB in every sample that ran through | no figure at 13 samples, schematic |
-| sa_offset_untrimmed | reported | -34.9 to +38.2 mV (ff) | no figure at 13 samples, schematic |
+| sa_offset_trimmed | at most 8 mV | 11.58 mV (fs sample 19); over 8 mV in 24 of the 94 samples that ran through | missed, schematic |
+| trim_step_drift | at most 8% | 26.4% (fs sample 19); 15.2% as judged at tt | missed, schematic |
+| trim_headroom | at least 1 LSB | 13 LSB in every sample that ran through | no figure at 6 samples, schematic |
+| sa_offset_untrimmed | reported | -34.9 to +38.2 mV (ff) | no figure at 6 samples, schematic |
 | read_snm | at least 100 mV | 155.5 mV (sf sample 18) | met, schematic |
 | write_trip | at least 300 mV | 502.4 mV (fs sample 51) | met, schematic |
-| standby | at most 1 uA at ff | 0.023 uA | met, schematic |
+| standby | at most 1 uA at ff | 0.021 uA, in the checked standby state | met, schematic |
 | retention_voltage | at most 800 mV (stretch) | 310.6 mV (ss sample 4) | met, schematic |
 
-The offset post stopped on 13 of its 100 samples, so the offset rows have no figure there:
-ten ss samples, in which WLEN rose in the first search cycle (a fault of the testbench,
-described in the design failure notes under Offset bench), and three samples at tt and
-fs, in which two decisions 0.03 mV apart came out of order.
+The planted wordline-driver fault (its 3 um pull-up left at 0.15 um) fails the standby
+row, so it is caught; the bitcell pull-up fault still is not (0.515 uA at ff) and stays
+listed. The offset post stopped on 6 of its 100 samples: five at ss, where WLEN still rose
+in the first search cycle although the searches now start a cycle later, and fs sample 16,
+in which one search never saw its decision flip.
 
 The read at each corner, with the far-column differential at the far amplifier's own SAE:
 
@@ -82,13 +89,13 @@ eight steps across zero from it):
 
 | corner (schematic) | samples through the post | trimmed_mv, worst | step (lsb_mv), mean over samples | drift of the step, worst | headroom, least |
 |---|---|---|---|---|---|
-| tt | 19 | 11.14 | 8.54 | 15.6% | 13 LSB |
-| ss | 10 | 10.22 | 7.74 | 22.0% | 13 LSB |
-| ff | 20 | 10.14 | 8.84 | 16.1% | 13 LSB |
-| sf | 20 | 9.95 | 8.22 | 10.8% | 13 LSB |
-| fs | 18 | 8.94 | 8.36 | 24.9% | 13 LSB |
+| tt | 20 | 11.14 | 8.54 | 15.2% | 13 LSB |
+| ss | 15 | 11.57 | 7.77 | 23.1% | 13 LSB |
+| ff | 20 | 10.14 | 8.83 | 16.1% | 13 LSB |
+| sf | 20 | 9.95 | 8.22 | 13.9% | 13 LSB |
+| fs | 19 | 11.58 | 8.35 | 26.4% | 13 LSB |
 
-The step spreads by 1.14x over the corners (7.74 to 8.84 mV), inside the 1.5x aimed, but
+The step spreads by 1.14x over the corners (7.77 to 8.83 mV), inside the 1.5x aimed, but
 it is about twice the 3.2 to 4.5 mV aimed and it still follows the supply. With no
 mismatch at tt the half leg alone moves the threshold by about 6.8 mV, where half a step
 would be about 4 mV, so trimmed_mv starts near 7.3 mV before mismatch adds to it.
@@ -221,11 +228,29 @@ change of its time steps (design failure notes, Offset bench).
 ## CI
 
 `.ci/run` installs its packages, builds, runs the tests and then `make signoff`, which runs
-as many ngspice jobs at once as the cores and memory allow. A whole-macro run peaks at
-about 3.0 GiB, so that is seven jobs on this 24 GB machine. The run of dc7353f took 92
-minutes on 8 cores. The 100 offset samples take most of it (about 250 s each with seven
-jobs running), against a budget of 60 s a sample, which stays on `signoff/pending`; the
-five whole-macro runs take 27 to 33 minutes each.
+as many ngspice jobs at once as the cores and memory allow. A whole-macro run holds about
+3.0 GiB, because every kit transistor carries its own copy of its device's 48 model bins,
+so that is seven jobs on this 23 GiB machine, and nothing else should run beside them.
+At the end CI prints each bench's time from ngspice's own accounting in the run logs
+(`tools/bench_times.py`) and the CPU time of everything it started. The run of 0e34d2d:
+
+| bench | runs | minutes in all | longest run (s) |
+|---|---|---|---|
+| offset | 100 | 499.5 | 403 |
+| macro | 4 (fs killed, see Results) | 155.2 | 2573 |
+| read | 6 (ss 0 C killed) | 32.8 | 385 |
+| bias | 5 | 13.4 | 171 |
+| wtrip, drv, snm | 1,100 | 8.7 | 2 |
+| standby, and its two fault reruns | 3 | 6.4 | 130 |
+| all | 1,218 | 716.0 | |
+
+CI's CPU time came to 714 minutes and its wall time to 105 minutes on 8 cores. With the
+two killed runs added (about 45 minutes), a complete run needs about 760 CPU-minutes,
+nearly four times the budget of about 200 that would let a 2-core machine finish within
+two hours. The 100 offset samples take two thirds of it at about 5 minutes each, and the
+five whole-macro runs about 40 minutes each with seven jobs sharing memory. Neither could
+be cut without moving a figure (design failure notes, Offset bench), so `ci_time` is on
+`signoff/pending`.
 
 ## Layout of the repository
 

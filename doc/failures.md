@@ -95,3 +95,7 @@ Each entry is a failure met while the macro was built, with its cause and its fi
 **A whole-macro run held 3 GiB.** Every kit transistor is a subcircuit that carries the 48 model bins of its device, and the bins take instance parameters, so ngspice keeps a copy of all 48 for each transistor: about 0.78 MB each with the kit's binning behaviour set (400 and 800 plain nfet_01v8 instances took 330 and 640 MB), and about 3.0 GiB for the 3,500 or so transistors of the whole macro. Without that setting the netlist expansion also grows faster than the device count (4.7 s for 800 instances, 153 s for 3,500). The copies are the kit's, so the fix is only in how many jobs run at once: `make signoff` takes one job a core and no more than one per 3.2 GiB.
 
 **The bias bench's step limit cannot be relaxed.** The bias bench spends about two minutes a corner on 18,000 time points, because it caps the step at 50 ps over 900 ns. With a 0.25 ns cap it took 38 s, but amplifier 0 then resolved its 30 mV input the wrong way in the settled read (out0 at 0.3 mV at 804.5 ns, in a development run at tt), so the cap stays at 50 ps.
+
+**The ss offset samples still stop after the later start.** With the searches a cycle later, four ss samples ran through in development runs, but in the CI run of 0e34d2d five of the twenty ss samples (5, 7, 10, 13 and 16) still stopped with WLEN at about 1.37 V in the first cycle of a search, and fs sample 16 stopped with a search whose decision never flipped. The forced CAL evidently still reaches the input latch too late in some ss samples, so the fault is not in the start time alone. Open: the post's record of where CAL stands at that clock rise is the next thing to read.
+
+**CI lost two runs to memory.** In the CI run of 0e34d2d three development runs of the crossings (about 2 GB each) were still running beside CI's seven jobs, five whole-macro and two read runs of about 3 GB each, and the kernel's out-of-memory killer stopped the macro at fs and the read at ss 0 C in the first minutes. signoff reported both as runs that gave no value, so the run ended SIGNOFF FAIL. Fix: nothing else runs on the machine while CI runs; the macro at fs was rerun alone and read every bit.
