@@ -79,8 +79,8 @@ is a later part says so, and that part is on signoff/pending.
    * - R13
      - The trim drifts with temperature after calibration at power-up.
      - Medium
-     - Not built yet. A crossing run will calibrate at 0 C and measure at 70 C.
-     - crossings run (listed on signoff/pending)
+     - Two variants of the offset testbench calibrate at one temperature and search at the other in a second transient of the same run, with the codes held. With no mismatch at tt the codes agree and trimmed_mv is 6.95 mV (0 to 70 C) and 7.57 mV (70 to 0 C). In mismatch samples one amplifier can calibrate one code apart at the two temperatures, and the held code then reaches 10.51 mV (development runs). signoff stops these runs on ngspice's warning for the controller that stays silent in the second transient, so their figures come from the offset post run on the finished logs. Recalibration in idle cycles is still the first mode to add, so the case stays open.
+     - Corner crossings report; crossings on signoff/pending
    * - R14
      - An asynchronous reset release can split the controller's registers.
      - Medium
@@ -99,7 +99,7 @@ is a later part says so, and that part is on signoff/pending.
    * - S1
      - Codes set at one supply and temperature leave more than 8 mV once the supply moves, and a bench that calibrates and measures at one point cannot see it.
      - High
-     - The offset bench keeps the codes, moves the supply to both ends of its range after READY and searches again; trimmed_mv is the worst of the three. In the first landing every amplifier was within 2.9 mV where it was calibrated, but the step moved by 15% (tt) to 56% (fs) and trimmed_mv reached 13.42 mV. With the biased tail (L4) the step still drifts by up to 24.9% (fs, CI run of dc7353f), so the case stays open. Temperature cannot move within one run, so the temperature half stays open with R13.
+     - The offset bench keeps the codes, moves the supply to both ends of its range after READY and searches again; trimmed_mv is the worst of the three. In the first landing every amplifier was within 2.9 mV where it was calibrated, but the step moved by 15% (tt) to 56% (fs) and trimmed_mv reached 13.42 mV. With the biased tail (L4) the step still drifts by up to 24.9% (fs, CI run of dc7353f), so the case stays open. The temperature half is in R13.
      - offset bench; crossings run for temperature (listed)
    * - S2
      - Input latches that reopen at clock fall while the wordline is still high let a write reach the next address.
