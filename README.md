@@ -39,8 +39,8 @@ not for a design reason. Three development runs of the crossings were left runni
 CI's seven jobs, memory ran out in the first minutes, and the kernel killed two runs: the
 whole macro at fs and the read at ss 0 C for access_time (ngspice exit code -9). Everything
 else that failed is on `signoff/pending`. The macro at fs was then run alone with
-`signoff sim` on the same commit and read every bit, and the read at ss 0 C is the read
-bench's own ss corner in the same CI run, at the same supply and temperature. The commits
+`signoff sim` on the same commit and read every bit, and the read at ss 0 C, run alone
+the same way, gave 2.08 ns, as the read bench's own ss corner did in the CI run. The commits
 after 0e34d2d change only documents, the crossings report and the reasons on
 `signoff/pending`.
 
@@ -48,7 +48,7 @@ after 0e34d2d change only documents, the crossings report and the reasons on
 |---|---|---|---|
 | function_tt, function | 0 bit errors | 0 of 896 bits at each of the five corners (fs from the run alone) | met, schematic |
 | read_swing_min, read_swing_max | 60 to 300 mV | 92.6 mV (ss 0 C) to 274.1 mV (ff 70 C), table below | met, schematic |
-| access_time | at most 10 ns at ss | 2.08 ns at 0 C (ss corner run), 2.00 ns at 70 C | met, schematic |
+| access_time | at most 10 ns at ss | 2.08 ns at 0 C (rerun alone, and the ss corner run), 2.00 ns at 70 C | met, schematic |
 | read_energy | at most 6 pJ at tt | 7.13 pJ | missed, schematic |
 | bias_startup | at most 40 ns | 19.8 ns (ff) to 36.0 ns (sf) | met, schematic |
 | sa_offset_trimmed | at most 8 mV | 11.58 mV (fs sample 19); over 8 mV in 24 of the 94 samples that ran through | missed, schematic |
