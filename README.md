@@ -207,8 +207,10 @@ signoff stops these runs on the warning that ngspice prints for the silent contr
 post is run by hand on the finished log: `SIGNOFF_DIR=RUN_FOLDER python3 -m elvore.offset`.
 It prints calibration_temp_c and search_temp_c beside the usual figures.
 
-Development runs at tt and 1.8 V, each against the plain bench at the search temperature,
-where the controller calibrates there:
+Schematic development runs at tt and 1.8 V on the offset bench's development branch (build/off/r13_cal0_read70,
+r13_cal70_read0 and, with mismatch, r13m_cal0_read70 and r13m_cal70_read0_again), each against the
+plain bench at the search temperature, where the controller calibrates there (r13_same0, r13_same70,
+r13m_same0, r13m_same70):
 
 | run | codes that differ between 0 and 70 C | trimmed_mv, held / calibrated there | lsb_drift_pct, held / calibrated there |
 |---|---|---|---|
